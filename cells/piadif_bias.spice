@@ -1,0 +1,46 @@
+* Piadif bias: self-cascode mirror from IREF, code legs, bias lines and enable
+.subckt piadif_bias IREF EN BIAS0 BIAS1 VBP VBN VCP VCN ENB VDD VSS
+
+* Enable inverter
+XMENP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMENN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* IREF input, sunk whether enabled or not
+XMRT IREF IREF NR VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16  $ saturated upper half of the self-cascode
+XMRB NR IREF VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ lower half, in triode, W/L ten times smaller
+
+* Code legs, 10 uA a unit: 2 always, 1 on BIAS0, 2 on BIAS1
+XMLT0 L0 IREF NL0 VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMLB0 NL0 IREF VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XME0 VBP EN L0 VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMLT1 L1 IREF NL1 VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMLB1 NL1 IREF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB1 VBP BIAS0 S1 VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XME1 S1 EN L1 VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMLT2 L2 IREF NL2 VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMLB2 NL2 IREF VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB2 VBP BIAS1 S2 VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XME2 S2 EN L2 VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+
+* Master PMOS line, 40 uA at code 2
+XMPM VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 W=80 L=0.5 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.7  $ four 10 uA units of 20/0.5
+
+* NMOS sink line
+XMPN VBN VBP VDD VDD sky130_fd_pr__pfet_01v8 W=40 L=0.5 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
+XMNB VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16  $ two 10 uA units of 5/0.5
+
+* Cascode gates
+XMPCN VCN VBP VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMNCT VCN VCN XN VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ replica of the NMOS cascodes at their mean density
+XMNCR XN VCN VSS VSS sky130_fd_pr__nfet_01v8 W=0.9 L=1 nf=1 ad=0.261 as=0.261 pd=2.38 ps=2.38  $ in triode, sets FP near 0.2 V
+XMNCP VCP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMPCT VCP VCP YP VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ replica of the PMOS cascodes at their mean density
+XMPCR YP VCP VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ in triode, sets FN near VDD - 0.25 V
+
+* Enable clamps
+XMCP VBP EN VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCC VCP EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCN VBN ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCK VCN ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.ends piadif_bias

@@ -1,0 +1,40 @@
+* Piadif fold: tails, tail-current switch, fold sources, sinks and cascodes
+.subckt piadif_fold SP SN FN1 FN2 FP1 FP2 HA HB VBP VBN VCP VCN EN ENB VDD VSS
+
+* PMOS tail
+XMPT SP VBP VDD VDD sky130_fd_pr__pfet_01v8 W=320 L=0.5 nf=16 ad=46.4 as=52.2 pd=324.6 ps=365.2  $ 16 units of the 10 uA source, I_T = 160 uA, VDSsat near 0.1 V
+
+* Switch reference, a replica of the PMOS pair's upper limit
+XMREP RG RG VDD VDD sky130_fd_pr__pfet_01v8 W=25 L=0.15 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74  $ switch density at I_T, so VSG matches the switch
+XRREF RG VREF sky130_fd_pr__res_generic_po w=1 l=200  $ 10 kOhm at 10 uA keeps 0.1 V across the tail
+XMRS VREF VBN VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ one 10 uA unit
+
+* Tail-current switch and NMOS tail
+XMSW SWD VREF SP SP sky130_fd_pr__pfet_01v8 W=400 L=0.15 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2  $ as wide as both PMOS inputs, so the hand-over is centred on VREF
+XMSWD SWD SWD VSS VSS sky130_fd_pr__nfet_01v8 W=80 L=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9  $ switch current, 0 to I_T
+XMNT SN SWD VSS VSS sky130_fd_pr__nfet_01v8 W=80 L=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9  $ NMOS tail, 1:1 copy
+
+* Fold current that tracks the NMOS tail
+XMTR TRK SWD VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16  $ quarter copy, 40 uA at most
+XMPTRD TRK TRK VDD VDD sky130_fd_pr__pfet_01v8 W=40 L=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XMPTR1 FN1 TRK VDD VDD sky130_fd_pr__pfet_01v8 W=160 L=0.5 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2  $ four times back, one whole NMOS tail into each fold node
+XMPTR2 FN2 TRK VDD VDD sky130_fd_pr__pfet_01v8 W=160 L=0.5 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2
+
+* Fixed fold sources and PMOS cascodes
+XMPF1 FN1 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=400 L=0.5 nf=20 ad=58 as=63.8 pd=405.8 ps=446.4  $ 200 uA, the floor left when the whole NMOS tail is on one side
+XMPF2 FN2 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=400 L=0.5 nf=20 ad=58 as=63.8 pd=405.8 ps=446.4
+XMPC1 HA VCP FN1 VDD sky130_fd_pr__pfet_01v8 W=80 L=0.15 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9  $ carries 200 to 360 uA
+XMPC2 HB VCP FN2 VDD sky130_fd_pr__pfet_01v8 W=80 L=0.15 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+
+* Bottom sinks and NMOS cascodes
+XMNS1 FP1 VBN VSS VSS sky130_fd_pr__nfet_01v8 W=96 L=0.5 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.1  $ 192 uA, 1.2 I_T, so 32 uA stays with the whole PMOS tail on one side
+XMNS2 FP2 VBN VSS VSS sky130_fd_pr__nfet_01v8 W=96 L=0.5 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.1
+XMNC1 HA VCN FP1 VSS sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74  $ holds FP1 near 0.2 V
+XMNC2 HB VCN FP2 VSS sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+
+* Enable clamps
+XMCT TRK EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCR VREF EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCS SWD ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.ends piadif_fold
