@@ -27,14 +27,22 @@ let vhalf = 0.5 * v(vdd)[0]
 
 * Delay of the receiver, from a rising and a falling input edge after settling
 let vin = v(inp) - v(inn)
-let tpdr = -1
-let tpdf = -1
+let tinr = -1
+let tinf = -1
+let toutr = -1
+let toutf = -1
 meas tran tinr when vin=0 rise=5
 meas tran tinf when vin=0 fall=5
 meas tran toutr when v(out)=$&vhalf rise=1 td=$&tinr
 meas tran toutf when v(out)=$&vhalf fall=1 td=$&tinf
-let tpdr = toutr - tinr
-let tpdf = toutf - tinf
+let tpdr = -1
+let tpdf = -1
+if tinr gt 0
+  let tpdr = toutr - tinr
+end
+if tinf gt 0
+  let tpdf = toutf - tinf
+end
 
 print tpdr tpdf
 

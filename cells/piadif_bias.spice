@@ -1,5 +1,5 @@
 * Piadif bias: self-cascode mirror from IREF, code legs, bias lines and enable
-.subckt piadif_bias IREF EN BIAS0 BIAS1 VBP VBN VCP VCN ENB VDD VSS
+.subckt piadif_bias IREF EN BIAS0 BIAS1 VBP VBPF VBN VBNF VCP VCN ENB VDD VSS
 
 * Enable inverter
 XMENP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -29,6 +29,16 @@ XMPM VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 W=80 L=0.5 nf=4 ad=11.6 as=17.4 pd=
 XMPN VBN VBP VDD VDD sky130_fd_pr__pfet_01v8 W=40 L=0.5 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
 XMNB VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16  $ two 10 uA units of 5/0.5
 
+* Fold source and sink lines, 20 uA each
+* Each diode is one finger of its fold devices and sits under a replica of the fold cascode, so it
+* sees the same VDS and the short-channel mirrors keep their ratio.
+XMNPF VBPF VBN VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMPFC VBPF VCP ZP VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPFD ZP VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=4.5 L=0.25 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58  $ one finger of the fold sources
+XMPNF VBNF VBP VDD VDD sky130_fd_pr__pfet_01v8 W=40 L=0.5 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
+XMNFC VBNF VCN ZN VSS sky130_fd_pr__nfet_01v8 W=3.6 L=0.15 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
+XMNFD ZN VBNF VSS VSS sky130_fd_pr__nfet_01v8 W=1.44 L=0.25 nf=1 ad=0.4176 as=0.4176 pd=3.46 ps=3.46  $ one finger of the fold sinks
+
 * Cascode gates
 XMPCN VCN VBP VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMNCT VCN VCN XN VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ replica of the NMOS cascodes at their mean density
@@ -38,6 +48,8 @@ XMPCT VCP VCP YP VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=
 XMPCR YP VCP VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ in triode, sets FN near VDD - 0.25 V
 
 * Enable clamps
+XMCF VBPF EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCG VBNF ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMCP VBP EN VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMCC VCP EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMCN VBN ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

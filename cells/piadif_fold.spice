@@ -1,5 +1,5 @@
 * Piadif fold: tails, tail-current switch, fold sources, sinks and cascodes
-.subckt piadif_fold SP SN FN1 FN2 FP1 FP2 HA HB VBP VBN VCP VCN EN ENB VDD VSS
+.subckt piadif_fold SP SN FN1 FN2 FP1 FP2 HA HB VBP VBPF VBN VBNF VCP VCN EN ENB VDD VSS
 
 * PMOS tail
 XMPT SP VBP VDD VDD sky130_fd_pr__pfet_01v8 W=320 L=0.5 nf=16 ad=46.4 as=52.2 pd=324.6 ps=365.2  $ 16 units of the 10 uA source, I_T = 160 uA, VDSsat near 0.1 V
@@ -15,22 +15,24 @@ XMSWD SWD SWD VSS VSS sky130_fd_pr__nfet_01v8 W=80 L=0.5 nf=8 ad=11.6 as=14.5 pd
 XMNT SN SWD VSS VSS sky130_fd_pr__nfet_01v8 W=80 L=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9  $ NMOS tail, 1:1 copy
 
 * Fold current that tracks the NMOS tail
+* The diode sits under a replica of the fold cascode, as in the bias lines.
 XMTR TRK SWD VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16  $ quarter copy, 40 uA at most
-XMPTRD TRK TRK VDD VDD sky130_fd_pr__pfet_01v8 W=40 L=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-XMPTR1 FN1 TRK VDD VDD sky130_fd_pr__pfet_01v8 W=160 L=0.5 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2  $ four times back, one whole NMOS tail into each fold node
-XMPTR2 FN2 TRK VDD VDD sky130_fd_pr__pfet_01v8 W=160 L=0.5 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2
+XMPTC TRK VCP ZT VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMPTRD ZT TRK VDD VDD sky130_fd_pr__pfet_01v8 W=9 L=0.25 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16
+XMPTR1 FN1 TRK VDD VDD sky130_fd_pr__pfet_01v8 W=36 L=0.25 nf=8 ad=5.22 as=6.525 pd=38.32 ps=47.9  $ four times back, one whole NMOS tail into each fold node
+XMPTR2 FN2 TRK VDD VDD sky130_fd_pr__pfet_01v8 W=36 L=0.25 nf=8 ad=5.22 as=6.525 pd=38.32 ps=47.9
 
 * Fixed fold sources and PMOS cascodes
-XMPF1 FN1 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=400 L=0.5 nf=20 ad=58 as=63.8 pd=405.8 ps=446.4  $ 200 uA, the floor left when the whole NMOS tail is on one side
-XMPF2 FN2 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=400 L=0.5 nf=20 ad=58 as=63.8 pd=405.8 ps=446.4
-XMPC1 HA VCP FN1 VDD sky130_fd_pr__pfet_01v8 W=80 L=0.15 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9  $ carries 200 to 360 uA
-XMPC2 HB VCP FN2 VDD sky130_fd_pr__pfet_01v8 W=80 L=0.15 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+XMPF1 FN1 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=49.5 L=0.25 nf=11 ad=7.83 as=7.83 pd=57.48 ps=57.48  $ 220 uA, 11 fingers of the line's 20 uA diode
+XMPF2 FN2 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=49.5 L=0.25 nf=11 ad=7.83 as=7.83 pd=57.48 ps=57.48
+XMPC1 HA VCP FN1 VDD sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74  $ carries the current of HA, up to about 200 uA
+XMPC2 HB VCP FN2 VDD sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
 * Bottom sinks and NMOS cascodes
-XMNS1 FP1 VBN VSS VSS sky130_fd_pr__nfet_01v8 W=96 L=0.5 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.1  $ 192 uA, 1.2 I_T, so 32 uA stays with the whole PMOS tail on one side
-XMNS2 FP2 VBN VSS VSS sky130_fd_pr__nfet_01v8 W=96 L=0.5 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.1
-XMNC1 HA VCN FP1 VSS sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74  $ holds FP1 near 0.2 V
-XMNC2 HB VCN FP2 VSS sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XMNS1 FP1 VBNF VSS VSS sky130_fd_pr__nfet_01v8 W=14.4 L=0.25 nf=10 ad=2.088 as=2.506 pd=17.3 ps=20.76  $ 200 uA, 1.25 I_T, so 40 uA stays with the whole PMOS tail on one side
+XMNS2 FP2 VBNF VSS VSS sky130_fd_pr__nfet_01v8 W=14.4 L=0.25 nf=10 ad=2.088 as=2.506 pd=17.3 ps=20.76
+XMNC1 FN1 VCN FP1 VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16  $ folds up into FN1, never into HA, so HA may fall to ground
+XMNC2 FN2 VCN FP2 VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
 * Enable clamps
 XMCT TRK EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
