@@ -5,7 +5,7 @@ xterm INP INN CT piadif_term
 xbias IREF EN BIAS0 BIAS1 VBP VBPF VBN VBNF VCP VCN ENB VDD VSS piadif_bias
 xcore INP INN FN1 FN2 FP1 FP2 SN SP HA HB VSS piadif_core
 xfold SP SN FN1 FN2 FP1 FP2 HA HB VBP VBPF VBN VBNF VCP VCN EN ENB VDD VSS piadif_fold
-xout HA HB ENB OUT VDD VSS piadif_out
+xout HA HB VBN ENB OUT VDD VSS piadif_out
 
 * Wire loads
 CINP INP VSS 8f   $ 50 um from pad to both pairs
