@@ -12,8 +12,6 @@ APAT %v([pattern]) prbs
 + timeoffset={tstart} timescale=1 timerelative=false amplstep=false)
 
 .control
-save v(inp) v(inn) v(out) v(srcp) v(en) i(vdd)
-
 * Scale the source by the termination at this corner
 op
 let rterm = (v(inp) - v(inn)) / ((v(srcp) - v(inp)) / 50)
@@ -21,7 +19,7 @@ let kdrv = (rterm + 100) / rterm
 print rterm
 alterparam kdrv = $&kdrv
 reset
-
+save v(inp) v(inn) v(out) v(vdd)
 tran 5p 780n 0 10p
 let vhalf = 0.5 * v(vdd)[0]
 

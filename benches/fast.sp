@@ -1,0 +1,84 @@
+* Piadif PRBS-7 at 600 Mb/s, +-100 mV at the pins, at CM 0.1 V and VDD - 0.1 V
+.include fixture.inc
+
+.param vsup={vdd} amp=0.1 kdrv=2 tbit={1 / 600e6}
+.param tclock={tbit / 2 + 1n}
+* Device bypass saves about a third of the CPU time. At tt it moved the currents by 0.1% and the edges by 2 ps at most.
+.option method=gear bypass=1
+
+VCM cm 0 0.1
+VEN en 0 {vsup}
+APAT %v([pattern]) prbs
+.model prbs filesource (file="$ROOT/tests/cases/prbs7_600.tbl" amploffset=[0] amplscale=[1]
++ timeoffset=0 timescale=1 timerelative=false amplstep=false)
+
+.control
+* Constants are set before any analysis to place them in the const plot, which every later plot can read.
+let supply = @vdd[dc]
+let half = 0.5 * supply
+let bit = 1 / 600e6
+let spacing = 5e-12
+let firstcentre = 8.5 * bit
+let lastcentre = firstcentre + 126 * bit
+let stop = 230e-9
+let level = supply - 0.1
+set ends = ( 0.1 $&level )
+
+foreach cm $ends
+  echo
+  echo Common mode $cm V
+
+  * Source scaled by the termination at this point
+  save v(inp) v(inn) v(srcp)
+  alter vcm dc = $cm
+  op
+  let rterm = (v(inp) - v(inn)) / ((v(srcp) - v(inp)) / 50)
+  let kdrv = (rterm + 100) / rterm
+  alterparam kdrv = $&kdrv
+  reset
+
+  * Reset drops the save list and the altered source, so both are set again.
+  save v(inp) v(inn) v(out)
+  alter vcm dc = $cm
+  tran 5p 230n 0 20p
+
+  * Delay from a rising and a falling input edge after settling
+  let vin = v(inp) - v(inn)
+  let tinr = -1
+  let tinf = -1
+  let toutr = -1
+  let toutf = -1
+  meas tran tinr when vin=0 rise=5
+  meas tran tinf when vin=0 fall=5
+  meas tran toutr when v(out)=$&half rise=1 td=$&tinr
+  meas tran toutf when v(out)=$&half fall=1 td=$&tinf
+  let tpd = -1
+  if (tinr gt 0) & (tinf gt 0) & (toutr gt 0) & (toutf gt 0)
+    let tpd = 0.5 * (toutr - tinr + toutf - tinf)
+  end
+
+  * Errors at each bit centre after the delay
+  set errors = 127
+  if (tpd gt 0) & (lastcentre + tpd lt stop - spacing)
+    set delay = $&tpd
+    * Linearize resamples at the tran step, which spacing must equal.
+    linearize v(inp) v(inn) v(out)
+    let vin = v(inp) - v(inn)
+    let wrong = 0
+    let k = 0
+    while k lt 127
+      let instant = firstcentre + k * bit
+      let sent = vin[floor(instant / spacing + 0.5)] gt 0
+      let got = v(out)[floor((instant + $delay) / spacing + 0.5)] gt half
+      if sent ne got
+        let wrong = wrong + 1
+      end
+      let k = k + 1
+    end
+    set errors = $&wrong
+  end
+  echo "errors = $errors"
+  destroy all
+end
+.endc
+.end

@@ -1,0 +1,146 @@
+* Piadif PRBS-7 at 400 Mb/s, +-100 mV at the pins, over the common-mode grid
+.include fixture.inc
+
+.param vsup={vdd} amp=0.1 kdrv=2 tbit=2.5n
+.param tclock={tbit / 2 + 1n}
+* Device bypass saves about a third of the CPU time. At tt it moved the currents by 0.1% and the edges by 2 ps at most.
+.option method=gear bypass=1
+
+VCM cm 0 0.1
+VEN en 0 {vsup}
+APAT %v([pattern]) prbs
+.model prbs filesource (file="$ROOT/tests/cases/prbs7_400.tbl" amploffset=[0] amplscale=[1]
++ timeoffset=0 timescale=1 timerelative=false amplstep=false)
+
+.control
+* Constants are set before any analysis to place them in the const plot, which every later plot can read.
+let supply = @vdd[dc]
+let half = 0.5 * supply
+let bit = 2.5e-9
+let spacing = 5e-12
+let firstcentre = 8.5 * bit
+let lastcentre = firstcentre + 126 * bit
+let stop = 340e-9
+
+* Common-mode grid from the supply
+set grid = ( )
+let n = 0
+let level = 0.1
+while level lt supply - 0.1 + 1e-3
+  if (n % 4 eq 0) | ((n ge 8) & (n le 16))
+    set grid = ( $grid $&level )
+    let top = level
+  end
+  let n = n + 1
+  let level = 0.1 + 0.05 * n
+end
+if top lt supply - 0.1 - 1e-3
+  let level = supply - 0.1
+  set grid = ( $grid $&level )
+end
+echo Common-mode grid $grid V
+
+set started = 0
+set lowend = 127
+set highend = 127
+set standingmax = 0
+set standingmin = 1e9
+foreach cm $grid
+  echo
+  echo Common mode $cm V
+
+  * Termination and standing current
+  save v(inp) v(inn) v(srcp)
+  alter vcm dc = $cm
+  op
+  let rterm = (v(inp) - v(inn)) / ((v(srcp) - v(inp)) / 50)
+  let diodes = @m.xdut.xcore.xmda.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xmdb.msky130_fd_pr__nfet_01v8[id]
+  let coupled = @m.xdut.xcore.xmxa.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xmxb.msky130_fd_pr__nfet_01v8[id]
+  let standing_ua = 1e6 * (diodes + coupled)
+  print standing_ua
+  if standing_ua gt $standingmax
+    set standingmax = $&standing_ua
+  end
+  if standing_ua lt $standingmin
+    set standingmin = $&standing_ua
+  end
+
+  * Source scaled by the termination at this point
+  let kdrv = (rterm + 100) / rterm
+  alterparam kdrv = $&kdrv
+  reset
+
+  * Reset drops the save list and the altered source, so both are set again.
+  save v(inp) v(inn) v(out) i(vdd)
+  alter vcm dc = $cm
+  tran 5p 340n 0 20p
+
+  * Supply current over the counted bits
+  let isupply = -i(vdd)
+  let iavg = -1
+  meas tran iavg avg isupply from=20n to=337.5n
+  let idd_ma = 9999
+  if iavg gt 0
+    let idd_ma = 1e3 * iavg
+  end
+  print idd_ma
+
+  * Delay from a rising and a falling input edge after settling
+  let vin = v(inp) - v(inn)
+  let tinr = -1
+  let tinf = -1
+  let toutr = -1
+  let toutf = -1
+  meas tran tinr when vin=0 rise=5
+  meas tran tinf when vin=0 fall=5
+  meas tran toutr when v(out)=$&half rise=1 td=$&tinr
+  meas tran toutf when v(out)=$&half fall=1 td=$&tinf
+  let tpd = -1
+  if (tinr gt 0) & (tinf gt 0) & (toutr gt 0) & (toutf gt 0)
+    let tpd = 0.5 * (toutr - tinr + toutf - tinf)
+  end
+
+  * Errors at each bit centre after the delay
+  set errors = 127
+  if (tpd gt 0) & (lastcentre + tpd lt stop - spacing)
+    set delay = $&tpd
+    * Linearize resamples at the tran step, which spacing must equal.
+    linearize v(inp) v(inn) v(out)
+    let vin = v(inp) - v(inn)
+    let wrong = 0
+    let k = 0
+    while k lt 127
+      let instant = firstcentre + k * bit
+      let sent = vin[floor(instant / spacing + 0.5)] gt 0
+      let got = v(out)[floor((instant + $delay) / spacing + 0.5)] gt half
+      if sent ne got
+        let wrong = wrong + 1
+      end
+      let k = k + 1
+    end
+    set errors = $&wrong
+  end
+  echo "errors = $errors"
+
+  if $started eq 0
+    set lowend = $errors
+    set started = 1
+  end
+  set highend = $errors
+  destroy all
+end
+
+* Worst of the ends and spread of the standing current
+echo
+let errors_ends = $lowend
+if $highend gt $lowend
+  let errors_ends = $highend
+end
+print errors_ends
+let standing_ratio = 9999
+if $standingmin gt 0
+  let standing_ratio = $standingmax / $standingmin
+end
+print standing_ratio
+.endc
+.end

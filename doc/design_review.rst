@@ -1,0 +1,135 @@
+Design review
+=============
+
+The plan of Piadif was read before any design work by reviewers who had no part in it and who
+got only the specification and the plan. They worked concrete cases through it and reported the
+faults that they could show. The plan was fixed before the first circuit. The table below keeps
+each finding, the fix and the test or run that covers it. Where a covering run is not built yet,
+the item stands in signoff/pending.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 26 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The standing current in HA and HB was 2 I_F - I_N + I_P, 500 uA at CM 0.1 V and 100 uA at
+       1.7 V. A diode and cross-coupled load trips at a fixed current ratio, so the hysteresis
+       spread by 8.5 over common mode, more than the 4:1 window of the two hysteresis rows.
+     - blocks the specification
+     - Fold sources carry a fixed part plus a copy of the switched NMOS tail, so the standing
+       current is constant over common mode. Hysteresis centred near 19.5 mV at tt.
+     - trip bench at CM 0.1, 0.6, 0.7, 0.8, 0.9 V and VDD - 0.1 V at every corner
+       (hysteresis_min, hysteresis_max); prbs.standing_ua at every grid point and
+       prbs.standing_ratio
+   * - 2
+     - With the whole tail on the NMOS pair, +-100 mV steered more current to one side than the
+       150 uA fold source. The cascode cut off and one edge lost 0.3 ns to 1.3 ns.
+     - blocks the specification
+     - Top fold sources track the switched tail and keep a 220 uA floor. Bottom sinks carry
+       1.25 I_T.
+     - delay, spread and pwd at CM VDD - 0.1 V
+   * - 3
+     - The PMOS pair's drains landed on diode-held HA and HB, so at CM 0.1 V and 125 C the pair
+       had no VDS.
+     - blocks the specification
+     - The PMOS pair folds into NMOS sinks held near 0.2 V by NMOS cascodes.
+     - prbs (errors_ends) and pwd at CM 0.1 V at every corner
+   * - 4
+     - At ss, -40 C and 1.6 V the pairs do not overlap, and the 0.2 V grid stepped over the
+       dead band.
+     - likely miss
+     - Low-density pairs, 0.1 V tails, wells tied to the common sources, grid points every 50 mV
+       from 0.5 V to 0.9 V, trip points at 0.6, 0.7 and 0.8 V.
+     - spread and prbs at ss_cold, run outside CI and recorded in the README
+   * - 5
+     - The model's delay was fitted from one amplitude, one equation in two unknowns, with no
+       common-mode term.
+     - likely miss
+     - Fit at +-50 mV and +-200 mV at each compared common mode, compare at +-100 mV.
+     - model bench (model_delay), not built yet
+   * - 6
+     - The trip row by slow transients cost 5.3 CPU hours against the 4 that CI allows.
+     - likely miss of the CI time
+     - Trip points by a coarse ramp within one ngspice start, flip-flop unclocked.
+     - CPU time of each bench at tt in the README; CI wall time
+   * - 7
+     - The supply split summed to 810 uA, not the stated 0.9 mA, and ignored common mode.
+     - margin
+     - Split restated at the worst common mode.
+     - prbs.idd_ma at every grid point at tt (supply_current)
+
+Cases from the second review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 26 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - At ss, -40 C and 1.6 V a switch reference of VGS_N + 0.1 V puts the switch's source at
+       1.56 V, so the PMOS tail has 0.04 V and the NMOS tail, its copy, is short over the whole
+       upper common-mode range.
+     - blocks the specification
+     - The switch reference is a replica of the PMOS pair's upper limit: a PMOS diode at the
+       switch's density and 0.1 V of poly drop below it (MREP, RREF), so the switch's source
+       never rises above VDD - 0.1 V. The replica's body is at its source, as the switch's is.
+     - spread and prbs at ss_cold, outside CI; delay at every corner
+   * - S2
+     - Replacing ff at -40 C by a crossing corner that missed would leave ff, 1.98 V, -40 C
+       unchecked, and that is the corner with the least hysteresis margin.
+     - process
+     - All five locked corners stay. A crossing that misses is mended and kept as an extra row
+       of the project's own configuration, or listed as unmet.
+     - the crossing runs outside CI, not run yet
+
+Changes made while building
+---------------------------
+
+These changed the architecture after the review, so the same kind of cases were worked through
+them. Each has a failure note in doc/failures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 26 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The latch pulls its low node to 0.03 V to 0.1 V. An NMOS cascode draining from HA or HB
+       then has no VDS, FP collapses, the flip waits for FP to recharge, and the hysteresis
+       halves at high common mode.
+     - blocks the specification
+     - The NMOS cascodes drain into FN1 and FN2, which stay near VDD - 0.3 V. Checked at ss,
+       -40 C, 1.6 V (DC operating point, schematic): FN 1.28 V to 1.40 V, FP 0.14 V to 0.18 V, both
+       cascodes saturated with the latch node at 0.03 V.
+     - trip (hysteresis_min over common mode), delay and spread
+   * - C2
+     - The NMOS pair's gm/ID is 1.5 times the PMOS pair's, so the hysteresis fell by a third
+       where the NMOS pair works.
+     - likely miss
+     - 290 Ohm poly resistors in the NMOS pair's sources. Both tails still carry the whole I_T.
+       The drop of 21 mV costs the NMOS pair that much headroom at low common mode, where the
+       PMOS pair carries the tail.
+     - trip at every corner; spread at ss_cold
+   * - C3
+     - The output mirror's PMOS diode turned fully off, so one output edge lagged the other by
+       235 ps at ss, -40 C and 1.6 V.
+     - blocks the specification
+     - A 5 uA standing current in the diode.
+     - pwd at every corner
