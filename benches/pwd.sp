@@ -3,8 +3,7 @@
 
 .param vsup={vdd} amp=0.1 kdrv=2 tbit=2.5n
 .param tclock={tbit / 2 + 1n}
-* Device bypass saves about a third of the CPU time. At tt it moved the currents by 0.1% and the edges by 2 ps at most.
-.option method=gear bypass=1
+.option method=gear
 
 VCM cm 0 0.1
 VEN en 0 {vsup}

@@ -5,9 +5,7 @@
 .csparam top={vsup - 0.1}
 .csparam vhalf={vsup / 2}
 
-* Device bypass and a looser charge tolerance halve the run time of the slow
-* ramps and move the trip points by less than 0.1 mV.
-.option method=gear chgtol=1e-13 bypass=1
+.option method=gear
 
 VCM cm 0 PWL(0 0.1)
 VEN en 0 {vsup}
@@ -81,8 +79,11 @@ set wave = "0 $&level"
 let k = 0
 let t = 0
 foreach mode $modes
-  let start = k * block
-  let turn = start + 20e-9 + ramp
+  * The first 20 ns of a block move the common mode with the input held low, and a
+  * latch that left the operating point unsettled may toggle there, so the search
+  * starts with the ramp.
+  let start = k * block + 20e-9
+  let turn = start + ramp
   let tup = -1
   let tdown = -1
   let up = -1
@@ -95,7 +96,7 @@ foreach mode $modes
     end
   end
   if tdown gt turn
-    if tdown lt start + block
+    if tdown lt start + block - 20e-9
       meas tran down find vin at=$&tdown
     end
   end

@@ -6,8 +6,8 @@
 XMOB OB HB VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15 nf=5 ad=0.87 as=0.87 pd=7.74 ps=7.74  $ half the hysteresis diode, 50 uA when HB is high
 XMOA OX HA VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15 nf=5 ad=0.87 as=0.87 pd=7.74 ps=7.74
 XMOK OB VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2.5 L=0.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ about 5 uA
-XMPOB OB OB VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
-XMPOA OX OB VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
+XMPOB OB OB VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16  $ small, so the diode turns off fast when HB falls
+XMPOA OX OB VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16
 XMOXC OX ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds OX low when disabled
 
 * Inverter and enable gate

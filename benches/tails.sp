@@ -1,0 +1,25 @@
+* Piadif tail currents over common mode: the two tails must sum to I_T wherever the switch hands over
+.include fixture.inc
+
+.param vsup={vdd} amp=0.1 kdrv=2 tbit=2.5n tclock=1
+.option method=gear
+
+VCM cm 0 0.1
+VEN en 0 {vsup}
+VPAT pattern 0 1
+
+.control
+let top = @vdd[dc] - 0.1
+save @m.xdut.xcore.xmp1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xmp2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xmn1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xmn2.msky130_fd_pr__nfet_01v8[id]
+dc vcm 0.1 $&top 0.01
+
+* Both pairs' currents, which add up to the two tails
+let pmos = abs(@m.xdut.xcore.xmp1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xcore.xmp2.msky130_fd_pr__pfet_01v8[id])
+let nmos = abs(@m.xdut.xcore.xmn1.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xcore.xmn2.msky130_fd_pr__nfet_01v8[id])
+let total = pmos + nmos
+let tail_min_ua = 1e6 * vecmin(total)
+let tail_max_ua = 1e6 * vecmax(total)
+let tail_ratio = tail_min_ua / tail_max_ua
+print tail_min_ua tail_max_ua tail_ratio
+.endc
+.end
