@@ -2,17 +2,20 @@
 
 CONFIG := signoff/piadif.toml
 CORNER ?= tt
-BENCHES := function prbs fast pwd delay spread trip
+BENCHES := function prbs fast pwd delay spread trip tails
 PYTHON ?= python3
 
-.PHONY: all patterns test signoff function $(BENCHES) ss-cold
+.PHONY: all patterns tools test signoff function $(BENCHES) ss-cold
 
 all: patterns test
 
 patterns:
 	$(PYTHON) scripts/prbs.py tests/cases
 
-test: patterns
+tools:
+	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check pytest
+
+test: tools patterns
 	$(PYTHON) -m pytest -q tests
 
 signoff: patterns

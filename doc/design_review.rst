@@ -86,14 +86,15 @@ Cases from the second review
      - The switch reference is a replica of the PMOS pair's upper limit: a PMOS diode at the
        switch's density and 0.1 V of poly drop below it (MREP, RREF), so the switch's source
        never rises above VDD - 0.1 V. The replica's body is at its source, as the switch's is.
-     - spread and prbs at ss_cold, outside CI; delay at every corner
+     - the project's own row tail_sum (bench tails): the two pairs' currents over common mode
+       at every corner; spread and prbs at ss_cold, outside CI
    * - S2
      - Replacing ff at -40 C by a crossing corner that missed would leave ff, 1.98 V, -40 C
        unchecked, and that is the corner with the least hysteresis margin.
      - process
      - All five locked corners stay. A crossing that misses is mended and kept as an extra row
        of the project's own configuration, or listed as unmet.
-     - the crossing runs outside CI, not run yet
+     - the crossing runs outside CI, not run yet and listed in signoff/pending
 
 Changes made while building
 ---------------------------

@@ -14,3 +14,4 @@ named, and those decks were not kept. The benches in benches/ measure the design
    05-nmos-gm
    06-dc-sweep-latch
    07-output-mirror
+   08-device-bypass

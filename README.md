@@ -1,0 +1,118 @@
+# Piadif
+
+Piadif is an LVDS receiver hard macro for SKY130. It receives a ±100 mV differential signal at
+400 Mb/s with no bit errors at any input common mode from 0.1 V to VDD − 0.1 V, on a 1.6 V to
+1.98 V supply from −40 °C to 125 °C. An NMOS and a PMOS input pair work side by side, and a tail
+switch hands the tail current to whichever pair has headroom. Both pairs are folded and summed at
+two latch nodes, where a diode and cross-coupled load gives about 20 mV of hysteresis. An output
+mirror and a gate make the CMOS output. A 100 Ω centre-tapped poly termination and a cascoded bias
+mirror with a 2-bit bias code complete the macro.
+
+```
+ INP ─┬───────────┬──────────────┐
+  piadif_term   NMOS pair     PMOS pair                 piadif_core
+ CT ──┤           │ FN1/FN2      │ FP1/FP2
+ INN ─┴───────────┴──────────────┴─► piadif_fold ─► HA/HB ─► piadif_out ─► OUT
+                                     (tails, switch,   (hysteresis
+                                      folds, cascodes)  load in core)
+ IREF, EN, BIAS[1:0] ─► piadif_bias ─► bias lines to every block
+```
+
+## Results
+
+Every figure below comes from the schematic, with junction areas and estimated wire loads; the
+core is not drawn yet. They come from one whole run of `make signoff` (`signoff run
+signoff/piadif.toml`) at the five locked corners, with 30 fixed-seed mismatch samples at each
+corner for the worst trip point. Delays are at ±200 mV, the others at ±100 mV, at the default bias
+code.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|---|
+| Bit errors, PRBS-7 at 400 Mb/s, CM 0.1 V to VDD − 0.1 V | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| Bit errors from enable, CM 0.9 V | 0 | 0 | | | | | met |
+| Propagation delay, CM 0.9 V (ns) | ≤ 1.5 | 0.923 | 1.173 | 1.087 | 0.754 | 0.886 | met |
+| Delay spread over CM and supply (ps) | ≤ 350 | 199 | 282 | 186 | 205 | 226 | met |
+| Pulse-width distortion, worse CM end (ps) | ≤ 150 | 40 | 31 | 38 | 53 | 109 | met |
+| Hysteresis over the trip common modes (mV) | 10 to 40 | 18.2 to 20.1 | 14.6 to 22.0 | 26.1 to 29.3 | 12.6 to 15.0 | 13.3 to 19.8 | met |
+| Worst trip point, largest of 30 samples (mV) | ≤ 45 | 36.9 | 41.3 | 41.6 | 34.2 | 33.6 | met |
+| Supply current, PRBS-7, worst CM (mA) | ≤ 1.4 | 1.105 | | | | | met |
+| Model delay against the transistors (%) | ≤ 15 | | | | | | not built |
+| Bit errors at 600 Mb/s, CM ends (stretch) | 0 | 0 | | | | | met |
+| Tail sum, least over largest over CM (own row) | ≥ 0.8 | 0.872 | 0.719 | 0.885 | 0.866 | 0.910 | missed at ss_cold |
+
+The standing current in HA plus HB stays within a ratio of 1.05 to 1.19 over the common-mode grid
+at every corner (prbs.standing_ratio, same run). The last row is the project's own, from the second
+review of the plan. At ss, −40 °C and 1.6 V no common mode between about 0.65 V and 0.85 V gives
+either pair's tail its 0.1 V, and the two pairs together carry 72% of their current at CM 0.1 V.
+The receiver still meets every row there.
+
+Open items are listed in `signoff/pending`, and CI prints that list.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| INP, INN | input | LVDS lane, terminated on die by 100 Ω |
+| CT | analog | termination centre tap, left open or decoupled off the macro |
+| OUT | output | received data, high when INP > INN, drives one sky130_fd_sc_hd D input |
+| EN | input | 1 receives; 0 turns every bias off and holds OUT low |
+| BIAS1, BIAS0 | input | bias current 0.50, 0.75, 1.00 or 1.25 of nominal for codes 0 to 3; the default is code 2 |
+| IREF | input | 20 µA into the pin, sunk whether EN is high or low |
+| VDD, VSS | supply | 1.6 V to 1.98 V |
+
+## Getting started
+
+The project needs the `signoff` command, which runs every bench and judges every row, together
+with ngspice and the SKY130 kit under `PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is
+signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+
+```
+make function    # the main job: the whole receiver from enable, PRBS-7 at tt
+make test        # the project's own tests
+```
+
+`make BENCH CORNER=NAME` runs one bench at one corner, `make signoff` runs the whole sign-off as
+CI does, and `make ss-cold` repeats the recorded runs at ss, −40 °C and 1.6 V.
+
+## Benches
+
+Each bench is a plain ngspice deck in `benches/`, and `benches/fixture.inc` holds what they
+share: the 50 Ω per side source with 150 ps edges (20% to 80%), scaled by the termination that
+each corner gives so that the amplitude is set at the pins, and a sky130_fd_sc_hd__dfxtp_1 on
+OUT. Errors are counted in the deck's control block at each bit centre after the measured delay.
+The PRBS-7 tables are written by `scripts/prbs.py` into `tests/cases/`.
+
+| Bench | What it does | CPU time at tt |
+|---|---|---|
+| function | EN rises, then PRBS-7 at CM 0.9 V | 106 s |
+| prbs | PRBS-7 at 15 to 16 common modes; errors, supply and standing current | 368 s |
+| fast | PRBS-7 at 600 Mb/s at the two common-mode ends | 55 s |
+| pwd | 1010 at the two common-mode ends | 26 s |
+| delay | single ±200 mV edges at CM 0.9 V | 3.4 s |
+| spread | single edges over the grid at 1.6, 1.8 and 1.98 V | 29 s |
+| trip | slow ramps up and down at six common modes, one sample | 8.5 s a sample |
+| tails | DC sweep of the two pairs' currents over common mode | 20 s |
+
+The CPU times are the user time of `signoff sim ... --corner tt` for each bench, with several
+benches running side by side on the project's 8-core machine, and include about 2 s of signoff's
+own work a run. The trip bench runs 30 mismatch samples at each of five corners in sign-off, so its
+8.5 s a sample is over the 5 s that the plan allowed. The whole sign-off run took 9.3 minutes of
+wall time and 67 CPU minutes.
+
+## Slow and cold
+
+The spread and prbs benches were run once more at ss_cold (ss, −40 °C, 1.6 V, high resistance
+and capacitance) outside CI, with `make ss-cold`, on the schematic. The spread was 282 ps
+(0.899 ns to 1.181 ns over 14 common modes and the three supplies), and PRBS-7 gave no bit errors
+at any of the 14 common modes from 0.1 V to 1.5 V, including every 50 mV step from 0.5 V to 0.9 V
+where the pairs hand over. The standing current in HA plus HB ran from 138 µA to 165 µA and the
+supply current from 0.71 mA to 0.97 mA. No dead band shows in these figures, so the planned n-well
+forward bias was not needed for the specification's rows; the tail sum above still shows the
+band.
+
+## Status
+
+The first cut of every block works at every locked corner on the schematic. Not built yet: the
+real-number SystemVerilog model and its bench, the drawn and extracted core, and the three planted
+faults. The design review and its coverage are in `doc/design_review.rst`, and each design
+failure met so far has a note in `doc/failures/`.
