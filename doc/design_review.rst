@@ -48,7 +48,8 @@ Findings on the plan
      - likely miss
      - Low-density pairs, 0.1 V tails, wells tied to the common sources, grid points every 50 mV
        from 0.5 V to 0.9 V, trip points at 0.6, 0.7 and 0.8 V.
-     - spread and prbs at ss_cold, run outside CI and recorded in the README
+     - spread and prbs at ss_cold, run outside CI and recorded in the README: 282 ps of spread and
+       no bit errors at any of 14 common modes
    * - 5
      - The model's delay was fitted from one amplitude, one equation in two unknowns, with no
        common-mode term.
@@ -117,7 +118,7 @@ them. Each has a failure note in doc/failures.
        halves at high common mode.
      - blocks the specification
      - The NMOS cascodes drain into FN1 and FN2, which stay near VDD - 0.3 V. Checked at ss,
-       -40 C, 1.6 V (DC operating point, schematic): FN 1.28 V to 1.40 V, FP 0.14 V to 0.18 V, both
+       -40 C, 1.6 V (a DC operating point run by hand on the schematic): FN 1.28 V to 1.40 V, FP 0.14 V to 0.18 V, both
        cascodes saturated with the latch node at 0.03 V.
      - trip (hysteresis_min over common mode), delay and spread
    * - C2
