@@ -12,6 +12,14 @@ APAT %v([pattern]) prbs
 + timeoffset={tstart} timescale=1 timerelative=false amplstep=false)
 
 .control
+* Constants are set before any analysis to place them in the const plot, which every later plot can read.
+let half = 0.5 * @vdd[dc]
+let bit = 2.5e-9
+let spacing = 5e-12
+let firstcentre = 420e-9 + 8.5 * bit
+let lastcentre = firstcentre + 126 * bit
+let stop = 780e-9
+
 * Scale the source by the termination at this corner
 op
 let rterm = (v(inp) - v(inn)) / ((v(srcp) - v(inp)) / 50)
@@ -19,55 +27,10 @@ let kdrv = (rterm + 100) / rterm
 print rterm
 alterparam kdrv = $&kdrv
 reset
-save v(inp) v(inn) v(out) v(vdd)
+
+save v(inp) v(inn) v(out)
 tran 5p 780n 0 10p
-let vhalf = 0.5 * v(vdd)[0]
-
-* Delay of the receiver, from a rising and a falling input edge after settling
-let vin = v(inp) - v(inn)
-let tinr = -1
-let tinf = -1
-let toutr = -1
-let toutf = -1
-meas tran tinr when vin=0 rise=5
-meas tran tinf when vin=0 fall=5
-meas tran toutr when v(out)=$&vhalf rise=1 td=$&tinr
-meas tran toutf when v(out)=$&vhalf fall=1 td=$&tinf
-let tpdr = -1
-let tpdf = -1
-if tinr gt 0
-  let tpdr = toutr - tinr
-end
-if tinf gt 0
-  let tpdf = toutf - tinf
-end
-
-print tpdr tpdf
-
-* Count errors at each bit centre after the measured delay
-set errors = 127
-if tpdr gt 0
-  if tpdf gt 0
-    let tpd = 0.5 * (tpdr + tpdf)
-    set delay = $&tpd
-    set threshold = $&vhalf
-    linearize v(inp) v(inn) v(out)
-    let vin = v(inp) - v(inn)
-    let first = (420e-9 + 8.5 * 2.5e-9) / 5e-12
-    let late = $delay / 5e-12
-    let errors = 0
-    let k = 0
-    while k lt 127
-      let sent = vin[floor(first + k * 500 + 0.5)] gt 0
-      let got = v(out)[floor(first + k * 500 + late + 0.5)] gt $threshold
-      if sent ne got
-        let errors = errors + 1
-      end
-      let k = k + 1
-    end
-    set errors = $&errors
-  end
-end
+.include errors.inc
 echo "errors = $errors"
 .endc
 .end

@@ -79,7 +79,8 @@ CI does, and `make ss-cold` repeats the recorded runs at ss, −40 °C and 1.6 V
 Each bench is a plain ngspice deck in `benches/`, and `benches/fixture.inc` holds what they
 share: the 50 Ω per side source with 150 ps edges (20% to 80%), scaled by the termination that
 each corner gives so that the amplitude is set at the pins, and a sky130_fd_sc_hd__dfxtp_1 on
-OUT. Errors are counted in the deck's control block at each bit centre after the measured delay.
+OUT. Errors are counted in the control block at each bit centre after the measured delay, by
+`benches/errors.inc`, which the function, prbs and fast decks include.
 The PRBS-7 tables are written by `scripts/prbs.py` into `tests/cases/`.
 
 | Bench | What it does | CPU time at tt |
