@@ -20,47 +20,31 @@ reset
 
 * Each edge starts from the operating point on its own side, which is the fully
 * settled state before the edge.
-
-* Rising edge
-tran 10p 3n 0 20p
-let vhalf = 0.5 * v(vdd)[0]
-let vin = v(inp) - v(inn)
-let tinr = -1
-let toutr = -1
-meas tran tinr when vin=0 rise=1
-if tinr gt 0
-  meas tran toutr when v(out)=$&vhalf rise=1 td=$&tinr
-end
-let tpd = 99
-if toutr gt tinr
-  if tinr gt 0
-    let tpd = (toutr - tinr) * 1e9
+set edges = ( )
+foreach start -1 1
+  let finish = -1 * $start
+  alter @vpat[pwl] = [ 0 $start 200p $start 450p $&finish ]
+  tran 10p 3n 0 20p
+  let vhalf = 0.5 * v(vdd)[0]
+  let vin = v(inp) - v(inn)
+  let tin = -1
+  let tout = -1
+  meas tran tin when vin=0 cross=1
+  if tin gt 0
+    meas tran tout when v(out)=$&vhalf cross=1 td=$&tin
   end
-end
-set rise = $&tpd
-
-* Falling edge
-alter @vpat[pwl] = [ 0 1 200p 1 450p -1 ]
-tran 10p 3n 0 20p
-let vhalf = 0.5 * v(vdd)[0]
-let vin = v(inp) - v(inn)
-let tinf = -1
-let toutf = -1
-meas tran tinf when vin=0 fall=1
-if tinf gt 0
-  meas tran toutf when v(out)=$&vhalf fall=1 td=$&tinf
-end
-let tpd = 99
-if toutf gt tinf
-  if tinf gt 0
-    let tpd = (toutf - tinf) * 1e9
+  let tpd = 99
+  if tout gt tin
+    if tin gt 0
+      let tpd = (tout - tin) * 1e9
+    end
   end
+  set edges = ( $edges $&tpd )
 end
-set fall = $&tpd
 
 * Worse edge
-let tpd_rise_ns = $rise
-let tpd_fall_ns = $fall
+let tpd_rise_ns = $edges[1]
+let tpd_fall_ns = $edges[2]
 let tpd_ns = tpd_rise_ns
 if tpd_fall_ns gt tpd_ns
   let tpd_ns = tpd_fall_ns
