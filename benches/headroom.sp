@@ -11,7 +11,7 @@ VPAT pattern 0 PWL(0 -1 2n -1 2.2n 1)
 .control
 * Devices meant to be saturated, by model
 set nfets = ( xcore.xmn1 xcore.xmn2 xcore.xmda xcore.xmdb xcore.xmxa xcore.xmxb )
-set nfets = ( $nfets xfold.xmrs xfold.xmswd xfold.xmnt xfold.xmtr xfold.xmns1 xfold.xmns2 xfold.xmnc1 xfold.xmnc2 )
+set nfets = ( $nfets xfold.xmrs xfold.xmswd xfold.xmnt xfold.xmtr xfold.xmns1 xfold.xmns2 xfold.xmnc1 xfold.xmnc2 xfold.xmba xfold.xmbb )
 set nfets = ( $nfets xbias.xmrt xbias.xmlt0 xbias.xmlt1 xbias.xmlt2 xbias.xmnb xbias.xmnpf xbias.xmnfc xbias.xmnfd xbias.xmnct xbias.xmncp )
 set nfets = ( $nfets xout.xmob xout.xmoa xout.xmok )
 set pfets = ( xcore.xmp1 xcore.xmp2 )
@@ -31,8 +31,8 @@ set pfets = ( $pfets xout.xmpob xout.xmpoa )
 *   xcore.xmn1, xmn2, xmp1, xmp2  the input device that is turned off
 *   xout.xmoa, xmpoa            the one that holds OX at its rail, in triode by design
 * A device added to the cells must be added to one of the lists above by hand.
-set skipped_high = ( xcore.xmxa xcore.xmn2 xcore.xmp1 xout.xmpoa )
-set skipped_low = ( xcore.xmxb xcore.xmn1 xcore.xmp2 xout.xmoa )
+set skipped_high = ( xcore.xmxa xcore.xmn2 xcore.xmp1 xout.xmpoa xfold.xmba )
+set skipped_low = ( xcore.xmxb xcore.xmn1 xcore.xmp2 xout.xmoa xfold.xmbb )
 
 * A device under 1 uA is off at that point (the idle pair's tail, its tracking
 * copy, the code leg switched out), so its margin there is not judged.

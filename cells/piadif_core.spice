@@ -14,9 +14,9 @@ XMP1 FP1 INP SP SP sky130_fd_pr__pfet_01v8 W=100 L=0.15 nf=10 ad=14.5 as=17.4 pd
 XMP2 FP2 INN SP SP sky130_fd_pr__pfet_01v8 W=100 L=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
 
 * Hysteresis load
-XMDA HA HA VSS VSS sky130_fd_pr__nfet_01v8 W=9.1 L=0.15 nf=13 ad=1.421 as=1.421 pd=13.86 ps=13.86  $ diode, about 100 uA standing current
-XMDB HB HB VSS VSS sky130_fd_pr__nfet_01v8 W=9.1 L=0.15 nf=13 ad=1.421 as=1.421 pd=13.86 ps=13.86
-XMXA HA HB VSS VSS sky130_fd_pr__nfet_01v8 W=11.9 L=0.15 nf=17 ad=1.827 as=1.827 pd=17.82 ps=17.82  $ cross-coupled, 17 fingers against the diode's 13 for 20 mV of hysteresis
-XMXB HB HA VSS VSS sky130_fd_pr__nfet_01v8 W=11.9 L=0.15 nf=17 ad=1.827 as=1.827 pd=17.82 ps=17.82
+XMDA HA HA VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
+XMDB HB HB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
+XMXA HA HB VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=5 ad=0.87 as=0.87 pd=7.74 ps=7.74
+XMXB HB HA VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=5 ad=0.87 as=0.87 pd=7.74 ps=7.74
 
 .ends piadif_core
