@@ -1,7 +1,12 @@
 * Bit errors at each bit centre after the measured delay, for the control block of a PRBS bench.
-* It reads the vectors half, bit, spacing (the transient's step), firstcentre, lastcentre and stop,
+* It reads the vectors half, bit, spacing (the transient's step), firstcentre and lastcentre,
 * and a transient that saved v(inp), v(inn) and v(out). The count is left in the variable errors,
-* 127 when the delay cannot be measured.
+* 127 when the delay cannot be measured or the transient ended before the last sample.
+
+* Last point of the transient
+* A transient that stops on an error (timestep too small) keeps the points it made, and
+* linearize pads the rest with zeros, which would read as a run of correct zeros.
+let tend = time[length(time) - 1]
 
 * Delay from a rising and a falling input edge after settling
 let vin = v(inp) - v(inn)
@@ -20,7 +25,7 @@ end
 
 * Errors at each bit centre after the delay
 set errors = 127
-if (tpd gt 0) & (lastcentre + tpd lt stop - spacing)
+if (tpd gt 0) & (lastcentre + tpd lt tend - spacing)
   set delay = $&tpd
   * Linearize resamples at the tran step, which spacing must equal.
   linearize v(inp) v(inn) v(out)

@@ -1,0 +1,88 @@
+"""Checks of the benches' measurement includes on small ngspice decks with known answers."""
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+CASES = Path(__file__).resolve().parent / "cases"
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def figure(output, name):
+    """The one number that a deck printed as 'name = number'."""
+    found = re.findall(rf"^{name} = (\S*)\s*$", output, re.MULTILINE)
+    assert len(found) == 1, f"{name} printed {len(found)} times\n{output[-2000:]}"
+    assert re.fullmatch(NUMBER, found[0]), f"{name} = {found[0]!r} is not a number"
+    return float(found[0])
+
+
+@pytest.fixture
+def ngspice(tmp_path):
+    """Runs a deck of tests/cases in batch mode, as the benches run, and returns what it printed."""
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    # The benches run with ngbehavior=hsa, so the measurements are checked in that mode.
+    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
+
+    def run(deck):
+        result = subprocess.run(["ngspice", "-b", str(CASES / deck)], cwd=tmp_path, capture_output=True, text=True)
+        output = result.stdout + result.stderr
+        # A vector that no analysis made means the control code did not run as written.
+        assert "not available" not in output and "no such vector" not in output, output[-2000:]
+        return output
+
+    return run
+
+
+# Edge delay
+
+def test_edge_delay_of_each_direction(ngspice):
+    output = ngspice("edge_delay.sp")
+    assert figure(output, "rise_ns") == pytest.approx(0.700, abs=0.003)
+    assert figure(output, "fall_ns") == pytest.approx(0.900, abs=0.003)
+
+
+def test_edge_fails_an_output_on_the_wrong_side(ngspice):
+    output = ngspice("edge_wrong_way.sp")
+    assert figure(output, "kick_rise_ns") == 99
+    assert figure(output, "kick_fall_ns") == 99
+
+
+def test_edge_fails_an_output_that_never_switches(ngspice):
+    assert figure(ngspice("edge_wrong_way.sp"), "stuck_ns") == 99
+
+
+# Error count
+
+def test_errors_counts_the_inverted_bits(ngspice):
+    output = ngspice("errors_flipped.sp")
+    assert figure(output, "tpd_ns") == pytest.approx(1.2, abs=0.003)
+    assert figure(output, "errors") == 3
+
+
+def test_errors_samples_after_a_delay_longer_than_a_bit(ngspice):
+    # Sampling at half or twice the delay lands in a neighbouring bit here.
+    output = ngspice("errors_late.sp")
+    assert figure(output, "tpd_ns") == pytest.approx(3.0, abs=0.003)
+    assert figure(output, "errors") == 0
+
+
+def test_errors_fails_a_transient_that_ended_early(ngspice):
+    output = ngspice("errors_early_end.sp")
+    assert "timestep too small" in output.lower()
+    assert figure(output, "end_ns") == pytest.approx(337.3, abs=0.01)
+    assert figure(output, "errors") == 127
+
+
+def test_errors_fails_without_a_delay(ngspice):
+    assert figure(ngspice("errors_stuck.sp"), "errors") == 127
+
+
+# Reader
+
+@pytest.mark.parametrize("output", ["", "errors = \n", "errors = 0x3\n", "errors = 1\nerrors = 2\n", "errors: 0\n"])
+def test_figure_refuses_missing_or_garbled_output(output):
+    with pytest.raises(AssertionError):
+        figure(output, "errors")
