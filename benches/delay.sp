@@ -9,14 +9,10 @@ VEN en 0 {vsup}
 VPAT pattern 0 PWL(0 -1 200p -1 450p 1)
 
 .control
-save v(inp) v(inn) v(out) v(srcp) v(vdd)
+save v(inp) v(inn) v(srcp)
 
-* Termination scaling
-op
-let rterm = (v(inp) - v(inn)) / ((v(srcp) - v(inp)) / 50)
-let kdrv = (rterm + 100) / rterm
-alterparam kdrv = $&kdrv
-reset
+.include termination.inc
+save v(inp) v(inn) v(out) v(vdd)
 
 * Each edge starts from the operating point on its own side, which is the fully
 * settled state before the edge.
@@ -26,19 +22,7 @@ foreach start -1 1
   alter @vpat[pwl] = [ 0 $start 200p $start 450p $&finish ]
   tran 10p 3n 0 20p
   let vhalf = 0.5 * v(vdd)[0]
-  let vin = v(inp) - v(inn)
-  let tin = -1
-  let tout = -1
-  meas tran tin when vin=0 cross=1
-  if tin gt 0
-    meas tran tout when v(out)=$&vhalf cross=1 td=$&tin
-  end
-  let tpd = 99
-  if tout gt tin
-    if tin gt 0
-      let tpd = (tout - tin) * 1e9
-    end
-  end
+  .include edge.inc
   set edges = ( $edges $&tpd )
 end
 

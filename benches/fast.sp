@@ -19,7 +19,6 @@ let bit = 1 / 600e6
 let spacing = 5e-12
 let firstcentre = 8.5 * bit
 let lastcentre = firstcentre + 126 * bit
-let stop = 230e-9
 let level = supply - 0.1
 set ends = ( 0.1 $&level )
 
@@ -30,11 +29,7 @@ foreach cm $ends
   * Source scaled by the termination at this point
   save v(inp) v(inn) v(srcp)
   alter vcm dc = $cm
-  op
-  let rterm = (v(inp) - v(inn)) / ((v(srcp) - v(inp)) / 50)
-  let kdrv = (rterm + 100) / rterm
-  alterparam kdrv = $&kdrv
-  reset
+  .include termination.inc
 
   * Reset drops the save list and the altered source, so both are set again.
   save v(inp) v(inn) v(out)

@@ -18,15 +18,10 @@ let bit = 2.5e-9
 let spacing = 5e-12
 let firstcentre = 420e-9 + 8.5 * bit
 let lastcentre = firstcentre + 126 * bit
-let stop = 780e-9
 
 * Scale the source by the termination at this corner
-op
-let rterm = (v(inp) - v(inn)) / ((v(srcp) - v(inp)) / 50)
-let kdrv = (rterm + 100) / rterm
+.include termination.inc
 print rterm
-alterparam kdrv = $&kdrv
-reset
 
 save v(inp) v(inn) v(out)
 tran 5p 780n 0 10p

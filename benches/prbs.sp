@@ -19,7 +19,6 @@ let bit = 2.5e-9
 let spacing = 5e-12
 let firstcentre = 8.5 * bit
 let lastcentre = firstcentre + 126 * bit
-let stop = 340e-9
 
 * Common-mode grid from the supply
 set grid = ( )
@@ -48,14 +47,15 @@ foreach cm $grid
   echo
   echo Common mode $cm V
 
-  * Termination and standing current
-  save v(inp) v(inn) v(srcp)
+  * Termination and standing current from one operating point
+  * We read the current of HA and HB in the fold's PMOS cascodes, which carry all of it and
+  * stay schematic when the core is drawn. Saving them keeps their currents in the operating
+  * point's plot after the reset.
+  save v(inp) v(inn) v(srcp) @m.xdut.xfold.xmpc1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xfold.xmpc2.msky130_fd_pr__pfet_01v8[id]
   alter vcm dc = $cm
-  op
-  let rterm = (v(inp) - v(inn)) / ((v(srcp) - v(inp)) / 50)
-  let diodes = @m.xdut.xcore.xmda.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xmdb.msky130_fd_pr__nfet_01v8[id]
-  let coupled = @m.xdut.xcore.xmxa.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xmxb.msky130_fd_pr__nfet_01v8[id]
-  let standing_ua = 1e6 * (diodes + coupled)
+  .include termination.inc
+  let cascodes = abs(@m.xdut.xfold.xmpc1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xfold.xmpc2.msky130_fd_pr__pfet_01v8[id])
+  let standing_ua = 1e6 * cascodes
   print standing_ua
   if standing_ua gt $standingmax
     set standingmax = $&standing_ua
@@ -63,11 +63,6 @@ foreach cm $grid
   if standing_ua lt $standingmin
     set standingmin = $&standing_ua
   end
-
-  * Source scaled by the termination at this point
-  let kdrv = (rterm + 100) / rterm
-  alterparam kdrv = $&kdrv
-  reset
 
   * Reset drops the save list and the altered source, so both are set again.
   save v(inp) v(inn) v(out) i(vdd)

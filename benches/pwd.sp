@@ -26,11 +26,7 @@ foreach cm $ends
   * Source scaled by the termination at this point
   save v(inp) v(inn) v(srcp)
   alter vcm dc = $cm
-  op
-  let rterm = (v(inp) - v(inn)) / ((v(srcp) - v(inp)) / 50)
-  let kdrv = (rterm + 100) / rterm
-  alterparam kdrv = $&kdrv
-  reset
+  .include termination.inc
 
   * Reset drops the save list and the altered source, so both are set again.
   save v(out)

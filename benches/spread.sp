@@ -9,7 +9,7 @@ VEN en 0 {vsup}
 VPAT pattern 0 PWL(0 -1 200p -1 450p 1)
 
 .control
-save v(inp) v(inn) v(out) v(srcp)
+save v(inp) v(inn) v(srcp)
 
 * Results over every point
 let tpd_min_ns = 99
@@ -18,15 +18,13 @@ let failed = 0
 
 * Termination scaling, measured once because the poly termination has no
 * voltage coefficient
-op
-let rterm = (v(inp) - v(inn)) / ((v(srcp) - v(inp)) / 50)
-let kdrv = (rterm + 100) / rterm
-alterparam kdrv = $&kdrv
+.include termination.inc
 
 echo "vdd_v cm_v rise_ns fall_ns"
 foreach supply 1.6 1.8 1.98
   alterparam vsup = $supply
   reset
+  save v(inp) v(inn) v(out)
 
   * Common-mode grid in mV
   let top = floor($supply * 1000 - 100 + 0.5)
@@ -57,19 +55,7 @@ foreach supply 1.6 1.8 1.98
       alter @vpat[pwl] = [ 0 $start 200p $start 450p $&finish ]
       tran 10p 3n 0 20p
       let vhalf = $supply / 2
-      let vin = v(inp) - v(inn)
-      let tin = -1
-      let tout = -1
-      meas tran tin when vin=0 cross=1
-      if tin gt 0
-        meas tran tout when v(out)=$&vhalf cross=1 td=$&tin
-      end
-      let tpd = 99
-      if tout gt tin
-        if tin gt 0
-          let tpd = (tout - tin) * 1e9
-        end
-      end
+      .include edge.inc
       if tpd gt 98
         let failed = 1
       end

@@ -10,12 +10,13 @@ VPAT pattern 0 1
 
 .control
 let top = @vdd[dc] - 0.1
-save @m.xdut.xcore.xmp1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xmp2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xmn1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xmn2.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xfold.xmpt.msky130_fd_pr__pfet_01v8[id] @m.xdut.xfold.xmsw.msky130_fd_pr__pfet_01v8[id] @m.xdut.xfold.xmnt.msky130_fd_pr__nfet_01v8[id]
 dc vcm 0.1 $&top 0.01
 
-* Both pairs' currents, which add up to the two tails
-let pmos = abs(@m.xdut.xcore.xmp1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xcore.xmp2.msky130_fd_pr__pfet_01v8[id])
-let nmos = abs(@m.xdut.xcore.xmn1.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xcore.xmn2.msky130_fd_pr__nfet_01v8[id])
+* Both pairs' currents, read from the tails in the fold because the core's devices are
+* renumbered once it is drawn. The PMOS pair has what the switch leaves of its tail.
+let pmos = abs(@m.xdut.xfold.xmpt.msky130_fd_pr__pfet_01v8[id]) - abs(@m.xdut.xfold.xmsw.msky130_fd_pr__pfet_01v8[id])
+let nmos = abs(@m.xdut.xfold.xmnt.msky130_fd_pr__nfet_01v8[id])
 let total = pmos + nmos
 let tail_min_ua = 1e6 * vecmin(total)
 let tail_max_ua = 1e6 * vecmax(total)

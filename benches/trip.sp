@@ -12,7 +12,7 @@ VEN en 0 {vsup}
 VPAT pattern 0 PWL(0 -0.12)
 
 .control
-save v(inp) v(inn) v(out) v(srcp)
+save v(inp) v(inn) v(srcp)
 
 * signoff runs ngspice with ngbehavior=hsa, where a dc sweep solves
 * every point from scratch, so the latch forgets its state inside the
@@ -28,7 +28,6 @@ let failed = 0
 
 * Ramp timing, in volts at the pins and seconds. These vectors are made before
 * the first analysis, so they sit in the const plot and every later plot sees them.
-let gain = 2
 let edge = 0.05
 let coarse = 0.003
 let coarse_time = 50e-9
@@ -46,14 +45,13 @@ let k = 0
 set vhalf = $&vhalf
 set modes = ( 0.1 0.6 0.7 0.8 0.9 $&top )
 
-* Source volts for each volt at the pins
-op
-let rterm = (v(inp) - v(inn)) / ((v(srcp) - v(inp)) / 50)
-let gain = (rterm + 100) / rterm
+* Source scaled by the termination, so that the levels below are at the pins
+.include termination.inc
+save v(inp) v(inn) v(out)
 
 * Coarse pass
 set common = "0 0.1"
-let level = -edge * gain
+let level = -edge
 set wave = "0 $&level"
 let t = 0
 foreach mode $modes
@@ -61,10 +59,10 @@ foreach mode $modes
   set common = "$common $&t $mode"
   set wave = "$wave $&t $&level"
   let t = t + ramp
-  let level = edge * gain
+  let level = edge
   set wave = "$wave $&t $&level"
   let t = t + ramp
-  let level = -edge * gain
+  let level = -edge
   set wave = "$wave $&t $&level"
   set common = "$common $&t $mode"
 end
@@ -112,19 +110,19 @@ foreach mode $modes
   set common = "$common $&t $mode"
   set wave = "$wave $&t $&level"
   let t = t + slew
-  let level = (up - margin) * gain
+  let level = up - margin
   set wave = "$wave $&t $&level"
   let t = t + window
-  let level = (up + margin) * gain
+  let level = up + margin
   set wave = "$wave $&t $&level"
   let t = t + slew
-  let level = (down + margin) * gain
+  let level = down + margin
   set wave = "$wave $&t $&level"
   let t = t + window
-  let level = (down - margin) * gain
+  let level = down - margin
   set wave = "$wave $&t $&level"
   let t = t + slew
-  let level = -edge * gain
+  let level = -edge
   set wave = "$wave $&t $&level"
   set common = "$common $&t $mode"
   let k = k + 1
