@@ -77,11 +77,22 @@ CI does, and `make ss-cold` repeats the recorded runs at ss, −40 °C and 1.6 V
 ## Benches
 
 Each bench is a plain ngspice deck in `benches/`, and `benches/fixture.inc` holds what they
-share: the 50 Ω per side source with 150 ps edges (20% to 80%), scaled by the termination that
-each corner gives so that the amplitude is set at the pins, and a sky130_fd_sc_hd__dfxtp_1 on
-OUT. Errors are counted in the control block at each bit centre after the measured delay, by
-`benches/errors.inc`, which the function, prbs and fast decks include.
-The PRBS-7 tables are written by `scripts/prbs.py` into `tests/cases/`.
+share: the 50 Ω per side source with 150 ps edges (20% to 80%) and a sky130_fd_sc_hd__dfxtp_1 on
+OUT. Every deck but tails scales its source by the termination that each corner gives, so that
+the amplitude is set at the pins, with `benches/termination.inc`. Errors are counted in
+the control block at each bit centre after the measured delay, by `benches/errors.inc`, which the
+function, prbs and fast decks include. The count is 127 when the delay cannot be measured or the
+transient ended before the last sample, for example on "timestep too small". The delay and spread
+decks time each edge with `benches/edge.inc`, which takes a rising input edge to OUT rising and a
+falling one to OUT falling, and fails the edge when OUT was not on the other side of VDD/2 until
+the input crossed. The standing current and the tail currents are read in piadif_fold, which stays
+schematic when the core is drawn.
+
+The PRBS-7 tables are written by `scripts/prbs.py` into `tests/cases/`. They run ten bits of the
+next cycle past the last counted bit, because a filesource drops to 0 after its last point.
+`make test` checks the tables, and runs the measurement includes on small ngspice decks in
+`tests/cases/` with known delays, known bit errors, wrong-way outputs and a transient that stops
+early.
 
 | Bench | What it does | CPU time at tt |
 |---|---|---|
