@@ -32,13 +32,15 @@ let edge = 0.05
 let coarse = 0.003
 let coarse_time = 50e-9
 let ramp = coarse_time * 2 * edge / coarse
-let block = 20e-9 + 2 * ramp
+let move = 20e-9
+let settle = 60e-9
+let block = settle + 2 * ramp
 let margin = 0.0035
 let fine = 1e-4
 let fine_time = 50e-9
 let window = fine_time * 2 * margin / fine
 let slew = 2 * fine_time
-let fine_block = 20e-9 + 3 * slew + 2 * window
+let fine_block = settle + 3 * slew + 2 * window
 let level = 0
 let t = 0
 let k = 0
@@ -55,8 +57,10 @@ let level = -edge
 set wave = "0 $&level"
 let t = 0
 foreach mode $modes
-  let t = t + 20e-9
+  let t = t + move
   set common = "$common $&t $mode"
+  set wave = "$wave $&t $&level"
+  let t = t + settle - move
   set wave = "$wave $&t $&level"
   let t = t + ramp
   let level = edge
@@ -77,10 +81,10 @@ set wave = "0 $&level"
 let k = 0
 let t = 0
 foreach mode $modes
-  * The first 20 ns of a block move the common mode with the input held low, and a
-  * latch that left the operating point unsettled may toggle there, so the search
-  * starts with the ramp.
-  let start = k * block + 20e-9
+  * The first 20 ns of a block move the common mode with the input held low. A step
+  * of up to 1.8 V kicks the fold nodes, and the latch may toggle while they settle,
+  * so the input is held 40 ns more and the search starts with the ramp.
+  let start = k * block + settle
   let turn = start + ramp
   let tup = -1
   let tdown = -1
@@ -94,7 +98,7 @@ foreach mode $modes
     end
   end
   if tdown gt turn
-    if tdown lt start + block - 20e-9
+    if tdown lt start + 2 * ramp
       meas tran down find vin at=$&tdown
     end
   end
@@ -106,8 +110,10 @@ foreach mode $modes
     let failed = 1
     let down = 0
   end
-  let t = t + 20e-9
+  let t = t + move
   set common = "$common $&t $mode"
+  set wave = "$wave $&t $&level"
+  let t = t + settle - move
   set wave = "$wave $&t $&level"
   let t = t + slew
   let level = up - margin
@@ -135,7 +141,7 @@ tran 1n $&t 0 $&fine_time
 let vin = v(inp) - v(inn)
 let k = 0
 foreach mode $modes
-  let start = k * fine_block + 20e-9 + slew
+  let start = k * fine_block + settle + slew
   let turn = start + window + slew
   let tup = -1
   let tdown = -1

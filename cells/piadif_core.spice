@@ -6,17 +6,19 @@
 * as large, so both tails can carry the whole I_T for the same large-signal current.
 XMN1 FN1 INP SN1 SN sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5  $ 0.4 uA/um when the tails share; wider adds Cgd kick to the fold nodes
 XMN2 FN2 INN SN2 SN sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5  $ sigma(VT) 0.9 mV at this area
-XRS1 SN1 SN sky130_fd_pr__res_generic_po w=1 l=6  $ 290 Ohm, gm R near 0.5
-XRS2 SN2 SN sky130_fd_pr__res_generic_po w=1 l=6
+XRS1 SN1 SN sky130_fd_pr__res_generic_po w=1 l=8  $ 385 Ohm, gm R near 0.7
+XRS2 SN2 SN sky130_fd_pr__res_generic_po w=1 l=8
 
 * PMOS pair, own n-well tied to SP
 XMP1 FP1 INP SP SP sky130_fd_pr__pfet_01v8 W=100 L=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5  $ same size as the NMOS pair
 XMP2 FP2 INN SP SP sky130_fd_pr__pfet_01v8 W=100 L=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
 
 * Hysteresis load
-XMDA HA HA VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
-XMDB HB HB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
-XMXA HA HB VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=5 ad=0.87 as=0.87 pd=7.74 ps=7.74
-XMXB HB HA VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=5 ad=0.87 as=0.87 pd=7.74 ps=7.74
+* L = 0.4 um at about 0.25 V of overdrive: a VT step moves the trip current a third as much as
+* at L = 0.15 um, and the gates add less to HA and HB than a longer L would.
+XMDA HA HA VSS VSS sky130_fd_pr__nfet_01v8 W=3.2 L=0.4 nf=4 ad=0.464 as=0.696 pd=4.36 ps=6.54  $ diode, 0.8 um fingers, about 110 uA at full steer
+XMDB HB HB VSS VSS sky130_fd_pr__nfet_01v8 W=3.2 L=0.4 nf=4 ad=0.464 as=0.696 pd=4.36 ps=6.54
+XMXA HA HB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.4 nf=5 ad=0.696 as=0.696 pd=6.54 ps=6.54  $ cross-coupled, five fingers against the diode's four for 20 to 25 mV of hysteresis at tt
+XMXB HB HA VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.4 nf=5 ad=0.696 as=0.696 pd=6.54 ps=6.54
 
 .ends piadif_core

@@ -19,36 +19,24 @@ XMNT SN SWD VSS VSS sky130_fd_pr__nfet_01v8 W=80 L=0.5 nf=8 ad=11.6 as=14.5 pd=8
 XMTR TRK SWD VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16  $ quarter copy, 40 uA at most
 XMPTC TRK VCP ZT VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XMPTRD ZT TRK VDD VDD sky130_fd_pr__pfet_01v8 W=18 L=0.5 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16
-XMPTR1 FN1 TRK VDD VDD sky130_fd_pr__pfet_01v8 W=72 L=0.5 nf=8 ad=10.44 as=13.05 pd=74.32 ps=92.9  $ four times back, one whole NMOS tail into each fold node
+XMPTR1 FN1 TRK VDD VDD sky130_fd_pr__pfet_01v8 W=72 L=0.5 nf=8 ad=10.44 as=13.05 pd=74.32 ps=92.9  $ four times back, one whole NMOS tail into each fold node; L = 0.5 um for matching
 XMPTR2 FN2 TRK VDD VDD sky130_fd_pr__pfet_01v8 W=72 L=0.5 nf=8 ad=10.44 as=13.05 pd=74.32 ps=92.9
 
 * Fixed fold sources and PMOS cascodes
-XMPF1 FN1 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=162 L=0.5 nf=12 ad=23.49 as=27.405 pd=165.48 ps=193.06  $ 220 uA, 11 fingers of the line's 20 uA diode
+XMPF1 FN1 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=162 L=0.5 nf=12 ad=23.49 as=27.405 pd=165.48 ps=193.06  $ 220 uA, 12 fingers of the line's 18 uA diode; L = 0.5 um at four times the first area for matching
 XMPF2 FN2 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=162 L=0.5 nf=12 ad=23.49 as=27.405 pd=165.48 ps=193.06
 XMPC1 HA VCP FN1 VDD sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74  $ carries the current of HA, up to about 200 uA
 XMPC2 HB VCP FN2 VDD sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
 * Bottom sinks and NMOS cascodes
-XMNS1 FP1 VBNF VSS VSS sky130_fd_pr__nfet_01v8 W=36 L=0.5 nf=10 ad=5.22 as=6.264 pd=38.9 ps=46.68  $ 200 uA, 1.25 I_T, so 40 uA stays with the whole PMOS tail on one side
+XMNS1 FP1 VBNF VSS VSS sky130_fd_pr__nfet_01v8 W=36 L=0.5 nf=10 ad=5.22 as=6.264 pd=38.9 ps=46.68  $ 200 uA, 1.25 I_T; 10 fingers of the line's diode at four times the first area for matching
 XMNS2 FP2 VBNF VSS VSS sky130_fd_pr__nfet_01v8 W=36 L=0.5 nf=10 ad=5.22 as=6.264 pd=38.9 ps=46.68
 XMNC1 FN1 VCN FP1 VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16  $ folds up into FN1, never into HA, so HA may fall to ground
 XMNC2 FN2 VCN FP2 VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
-
-
-
-
-
-
-
-
-
-
-
-
-
-
-
+* Latch bleed
+* One 10 uA unit on each latch node takes part of the standing current past the latch, so the
+* cross-coupled pair can be stronger for the same hysteresis.
 XMBA HA VBN VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMBB HB VBN VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 

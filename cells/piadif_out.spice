@@ -3,8 +3,8 @@
 
 * Output mirror, OX high when HB is high
 * A small standing current keeps the PMOS diode on, so OX rises as fast as it falls.
-XMOB OB HB VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.5 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16
-XMOA OX HA VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.5 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16
+XMOB OB HB VSS VSS sky130_fd_pr__nfet_01v8 W=2.4 L=0.4 nf=3 ad=0.464 as=0.464 pd=4.36 ps=4.36
+XMOA OX HA VSS VSS sky130_fd_pr__nfet_01v8 W=2.4 L=0.4 nf=3 ad=0.464 as=0.464 pd=4.36 ps=4.36
 XMOK OB VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2.5 L=0.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ about 5 uA
 XMPOB OB OB VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16  $ small, so the diode turns off fast when HB falls
 XMPOA OX OB VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16
