@@ -2,12 +2,14 @@
 .subckt piadif_out HA HB VBN ENB OUT VDD VSS
 
 * Output mirror, OX high when HB is high
-* A small standing current keeps the PMOS diode on, so OX rises as fast as it falls.
-XMOB OB HB VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15 nf=5 ad=0.87 as=0.87 pd=7.74 ps=7.74  $ half the hysteresis diode, 50 uA when HB is high
-XMOA OX HA VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15 nf=5 ad=0.87 as=0.87 pd=7.74 ps=7.74
-XMOK OB VBN VSS VSS sky130_fd_pr__nfet_01v8 W=2.5 L=0.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ about 5 uA
-XMPOB OB OB VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16  $ small, so the diode turns off fast when HB falls
-XMPOA OX OB VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16
+* OX rises through one more mirror than it falls, so the two paths are balanced by the PMOS mirror's
+* L and ratio and by the standing current in its diode. Recheck the pwd bench at every corner after
+* changing any of them or the latch diodes.
+XMOB OB HB VSS VSS sky130_fd_pr__nfet_01v8 W=4.9 L=0.15 nf=7 ad=0.812 as=0.812 pd=7.92 ps=7.92  $ 7 fingers of the latch diode's width and L, so W/nf and L follow XMDB
+XMOA OX HA VSS VSS sky130_fd_pr__nfet_01v8 W=4.9 L=0.15 nf=7 ad=0.812 as=0.812 pd=7.92 ps=7.92  $ same as XMOB, 40 to 95 uA over the corners
+XMOK OB VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4.5 L=0.5 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58  $ about 8 uA, sets the balance when cold
+XMPOB OB OB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.25 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ L = 0.25 um, because at 0.15 um XMPOA at low OX carried over three times the diode current
+XMPOA OX OB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.25 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ 1:1, the width that centres the pulse-width distortion
 XMOXC OX ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds OX low when disabled
 
 * Inverter and enable gate

@@ -15,3 +15,4 @@ named, and those decks were not kept. The benches in benches/ measure the design
    06-dc-sweep-latch
    07-output-mirror
    08-device-bypass
+   09-output-paths
