@@ -4,8 +4,11 @@ CONFIG := signoff/piadif.toml
 CORNER ?= tt
 BENCHES := function prbs fast pwd delay spread trip tails
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+MAGIC ?= magic
+GDS := build/gds/piadif_core.gds
 
-.PHONY: all patterns tools test signoff function $(BENCHES) ss-cold
+.PHONY: all patterns tools test signoff layout picture function $(BENCHES) ss-cold
 
 all: patterns test
 
@@ -18,16 +21,25 @@ tools:
 test: tools patterns
 	$(PYTHON) -m pytest -q tests
 
-signoff: patterns
+# The drawn input core; a Magic error leaves no GDS behind, so it fails here
+layout:
+	rm -f $(GDS)
+	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/piadif_core.tcl </dev/null
+	test -s $(GDS)
+
+picture: layout
+	$(KLAYOUT_PYTHON) scripts/layout_png.py $(GDS) doc/piadif_core.png 420
+
+signoff: patterns layout
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		signoff run $$config || exit 1; \
 	done
 
 # One bench at one corner, for example: make delay CORNER=ss_cold
-$(BENCHES): patterns
+$(BENCHES): patterns layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # The slow, cold runs that are recorded outside CI
-ss-cold: patterns
+ss-cold: patterns layout
 	signoff sim $(CONFIG) spread --corner ss_cold
 	signoff sim $(CONFIG) prbs --corner ss_cold

@@ -1,5 +1,5 @@
 * Piadif input core: complementary pairs and hysteresis load
-.subckt piadif_core INP INN FN1 FN2 FP1 FP2 SN SP HA HB VSS
+.subckt piadif_core INP INN FN1 FN2 FP1 FP2 SN SP HA HB VSS VDD
 
 * NMOS pair, p-well over deep n-well tied to SN
 * The source resistors bring the NMOS pair's gm down to the PMOS pair's, whose gm/ID is two thirds
