@@ -374,7 +374,18 @@ proc draw_row {name row} {
             }
             set y [expr {$side * $contact}]
             if {[dict exists $sides $net] && [dict get $sides $net] == $side} {
-                rect m1 [expr {$finger - 0.145}] $y [expr {$finger + 0.145}] [expr {$side * $teeth}]
+                # A tooth to the comb, as wide as the drain beside it when that drain
+                # runs to the same comb
+                set x1 [expr {$finger - 0.145}]
+                set x2 [expr {$finger + 0.145}]
+                foreach neighbour [list $k [expr {$k + 1}]] {
+                    if {[lindex $strips $neighbour] eq $net} {
+                        set strip [expr {$x + $neighbour * $pitch}]
+                        set x1 [expr {min($x1, $strip - 0.115)}]
+                        set x2 [expr {max($x2, $strip + 0.115)}]
+                    }
+                }
+                rect m1 $x1 [expr {$side * ($contact - 0.115)}] $x2 [expr {$side * $teeth}]
                 continue
             }
             set own [lsearch -exact [lrange $strips $k [expr {$k + 1}]] $net]
