@@ -15,8 +15,10 @@ set margin 0.8
 set row_gap 0.8
 set block_gap 2.0
 
-# Nets in the order of their buses, nearest the devices first
-set bus_order {FN1 FN2 FP1 FP2 HA HB SN1 SN2 SN SP VSS INP INN}
+# Nets in the order of their buses, nearest the devices first. The inputs run between the
+# two drains of their pair, so each drain bus lies beside the input that moves it the same
+# way (FN1 beside INN) and not beside the other drain.
+set bus_order {SN1 SN2 SN SP VSS FN1 FP1 INN INP FN2 FP2 HA HB}
 
 
 set top piadif_core
@@ -456,12 +458,12 @@ proc draw_row {name row} {
                 lappend nets [lindex $stub 0]
             }
         }
-        set nets [lsort -command [list by_order $bus_order] -unique $nets]
         foreach line $lines {
-            if {[lindex $line 3] == $side && [lindex $line 0] ni $nets} {
+            if {[lindex $line 3] == $side} {
                 lappend nets [lindex $line 0]
             }
         }
+        set nets [lsort -command [list by_order $bus_order] -unique $nets]
         set level($side) [dict create]
         set lone($side) 0
         if {[dict exists $comb $side]} {
