@@ -17,8 +17,8 @@ CFP2 FP2 VSS 10f
 CHA HA VSS 8f     $ 40 um, fold cascodes to core and output mirror
 CHB HB VSS 8f
 * The core's extraction gives both well junctions as area capacitance at 0.12 fF/um2: the PMOS
-* pair's n-well to the substrate (SP to VSS, 384 um2, 46 fF) and the isolated p-well to the deep
-* n-well (SN to VDD, 939 um2, 113 fF). It gives no perimeter part for either, so only the wires
+* pair's n-well to the substrate (SP to VSS, 375 um2, 45 fF) and the isolated p-well to the deep
+* n-well (SN to VDD, 919 um2, 110 fF). It gives no perimeter part for either, so only the wires
 * to the fold stay here.
 CSP SP VSS 10f    $ 60 um, core to PMOS tail and switch
 CSN SN VSS 10f    $ 60 um, core to NMOS tail

@@ -15,11 +15,16 @@ set margin 0.8
 set row_gap 0.8
 set block_gap 2.0
 
+# Deep n-well rules of the kit: the n-well ring reaches 0.4 um beyond the deep n-well and
+# 1.03 um inside it, and any other n-well stays 4.5 um away
+set deep_beyond 0.4
+set deep_inside 1.03
+set deep_spacing 4.5
+
 # Nets in the order of their buses, nearest the devices first. The inputs run between the
 # two drains of their pair, so each drain bus lies beside the input that moves it the same
 # way (FN1 beside INN) and not beside the other drain.
 set bus_order {SN1 SN2 SN SP VSS FN1 FP1 INN INP FN2 FP2 HA HB}
-
 
 set top piadif_core
 set parts piadif_core_parts
@@ -289,9 +294,11 @@ proc latch_islands {units} {
     concat [list $dummy] $islands [list $dummy]
 }
 
-# Draw one row in its own cell, centred on y = 0, and route every strip and gate to buses
-# above and below it. Drain strips go up on metal 2, the rest go down. Each gate leaves its
-# contact on metal 1 to the next strip that routes the other way, so no gate crosses a stub.
+# Draw one row in its own cell, centred on y = 0. Strips of the nets in up go up on metal 2
+# to buses above the row and the others go down, except the net over the row, which goes
+# straight up to metal 3, and the nets of the combs, whose strips and gates run on metal 1.
+# A gate that needs a bus leaves its contact on metal 1 to the next strip that routes the
+# other way, so no gate crosses a stub.
 proc draw_row {name row} {
     global island_gap bus_pitch bus_order strap_x drawn
     set islands [dict get $row islands]
@@ -316,7 +323,7 @@ proc draw_row {name row} {
     # A p-well under deep n-well exists only around its diffusions, so each row gets
     # its own body taps, one at each end
     if {$tap ne ""} {
-        tap_strip -0.7 $height $tap
+        tap_strip -0.7 $height
         lappend stubs [list $tap -0.7 [expr {0.16 - $height / 2.0}] -1]
     }
     foreach island $islands {
@@ -327,6 +334,7 @@ proc draw_row {name row} {
         set fingers [llength $gates]
         set pitch [finger_pitch [dict get $island length] $fingers]
         set contact [expr {$width / 2.0 + [gate_contact $kind]}]
+
         # A lone finger takes its contact on the side of its gate's comb or bus
         set single 0
         if {$fingers == 1} {
@@ -411,7 +419,7 @@ proc draw_row {name row} {
     set right [expr {$x - $island_gap + 0.3}]
     if {$tap ne ""} {
         set right [expr {$right + 0.4}]
-        tap_strip $right $height $tap
+        tap_strip $right $height
         lappend stubs [list $tap $right [expr {0.16 - $height / 2.0}] -1]
         set right [expr {$right + 0.3}]
     }
@@ -446,7 +454,7 @@ proc draw_row {name row} {
         set extent($side) [expr {$teeth + 0.2}]
     }
 
-    # Buses: the stubs' nets first, then the gates'
+    # Buses, in the order of bus_order
     if {$over ne ""} {
         rect m3 [expr {[dict get $strap_x $over] - 0.2}] -0.2 $right 0.2
         lappend buses [list $over 0]
@@ -480,7 +488,7 @@ proc draw_row {name row} {
             lappend buses [list $net $y]
             incr i
         }
-        set extent($side) [expr {$edge + 0.35 + ($i - 1) * $bus_pitch + 0.2}]
+        set extent($side) [expr {$edge + max(0.35 + ($i - 1) * $bus_pitch + 0.2, 0.2)}]
 
         # A side with one net runs its bus on metal 2 along the row, which saves a via 2 at
         # every stub and gate, and joins the metal 3 to the strap at the row's start
@@ -513,7 +521,7 @@ proc draw_row {name row} {
     return [dict create buses $buses bottom [expr {-$extent(-1)}] top $extent(1) left $left right $right]
 }
 
-proc tap_strip {x height net} {
+proc tap_strip {x height} {
     set half [expr {$height / 2.0}]
     rect psd [expr {$x - 0.205}] [expr {-$half}] [expr {$x + 0.205}] $half
     rect psc [expr {$x - 0.085}] [expr {0.12 - $half}] [expr {$x + 0.085}] [expr {$half - 0.12}]
@@ -584,6 +592,18 @@ proc tie {ring buses net} {
     }
 }
 
+# Each block's straps stand left of its outer ring or well, in the order given
+proc columns {edge nets} {
+    global strap_x strap_pitch
+    set x [expr {$edge - 1.0}]
+    foreach net $nets {
+        if {![dict exists $strap_x $net]} {
+            dict set strap_x $net $x
+        }
+        set x [expr {$x - $strap_pitch}]
+    }
+}
+
 # Devices
 proc device {name class gate drain fingers} {
     dict create name $name class $class gate $gate drain $drain fingers $fingers
@@ -613,19 +633,7 @@ foreach {top_net bottom_net} {SN SN SN SN1 SN SN2 SN SN} {
     lappend resistors [dict merge $resistor [dict create top $top_net bottom $bottom_net]]
 }
 
-# Each block's straps stand left of its outer ring or well, in the order given
-proc columns {edge nets} {
-    global strap_x strap_pitch
-    set x [expr {$edge - 1.0}]
-    foreach net $nets {
-        if {![dict exists $strap_x $net]} {
-            dict set strap_x $net $x
-        }
-        set x [expr {$x - $strap_pitch}]
-    }
-}
 set strap_x [dict create]
-
 edit $parts
 
 # Latch, on the substrate
@@ -637,29 +645,31 @@ set latch_ring [grow [dict get $latch box] [expr {$margin + 0.205}]]
 ring $latch_ring psd psc
 tie $latch_ring [dict get $latch buses] VSS
 
-# NMOS pair and resistors, in a p-well over deep n-well
-columns [expr {-0.95 - $margin - 0.205 - 1.835 - 0.4}] {INP INN FN1 FN2 SN SN1 SN2}
-set base [expr {[lindex $latch_ring 3] + 0.205 + $block_gap + 0.4 + 1.835 + 0.205 + $margin}]
+# NMOS pair and resistors, in a p-well over deep n-well. The p-well's ring sits 0.6 um inside
+# the n-well ring.
+set inset [expr {$deep_inside + 0.6 + 0.205}]
+columns [expr {-0.95 - $margin - 0.205 - $inset - $deep_beyond}] {INP INN FN1 FN2 SN SN1 SN2}
+set base [expr {[lindex $latch_ring 3] + 0.205 + $block_gap + $deep_beyond + $inset + 0.205 + $margin}]
 set nmos [stack [list \
     [list piadif_core_nmos_0 [dict create islands $nmos_first up {FN1 FN2} resistors $resistors tap SN]] \
     [list piadif_core_nmos_1 [dict create islands $nmos_second up {FN1 FN2} tap SN]]] $base]
 set nmos_ring [grow [dict get $nmos box] [expr {$margin + 0.205}]]
 ring $nmos_ring psd psc
 tie $nmos_ring [dict get $nmos buses] SN
-set deep [grow $nmos_ring 1.835]
+set deep [grow $nmos_ring $inset]
 rect dnwell {*}$deep
-lassign [grow $deep 0.4] x1 y1 x2 y2
-lassign [grow $deep -1.03] u1 v1 u2 v2
+lassign [grow $deep $deep_beyond] x1 y1 x2 y2
+lassign [grow $deep -$deep_inside] u1 v1 u2 v2
 rect nwell $x1 $y1 $x2 $v1
 rect nwell $x1 $v2 $x2 $y2
 rect nwell $x1 $y1 $u1 $y2
 rect nwell $u2 $y1 $x2 $y2
-set vdd_ring [grow $deep -0.315]
+set vdd_ring [grow $deep [expr {($deep_inside - $deep_beyond) / -2.0}]]
 ring $vdd_ring nsd nsc
 
 # PMOS pair, in its own n-well
 columns [expr {-0.3 - $margin - 0.205 - 0.5}] {FP1 FP2 SP}
-set base [expr {[lindex $deep 3] + 4.5 + 0.3 + 0.205 + $margin + 0.2}]
+set base [expr {[lindex $deep 3] + $deep_spacing + 0.5 + 0.205 + $margin}]
 set pmos [stack [list \
     [list piadif_core_pmos_0 [dict create islands $pmos_first up {FP1 FP2}]] \
     [list piadif_core_pmos_1 [dict create islands $pmos_second up {FP1 FP2}]]] $base]

@@ -20,10 +20,10 @@ mirror with a 2-bit bias code complete the macro.
 
 ## Results
 
-Every figure below comes from the schematic, with junction areas and estimated wire loads; the
-core is not drawn yet. They come from one whole run of `make signoff` (`signoff run
-signoff/piadif.toml`) at the five locked corners, with 30 fixed-seed mismatch samples at each
-corner for the worst trip point. Delays are at ±200 mV, the others at ±100 mV, at the default bias
+Every figure below comes from the schematic, with junction areas and estimated wire loads, in one
+whole run of `make signoff` (`signoff run signoff/piadif.toml`) made before the core was drawn,
+at the five locked corners, with 30 fixed-seed mismatch samples at each corner for the worst trip
+point. The benches now simulate the drawn core, whose first figures are under Drawn core below. Delays are at ±200 mV, the others at ±100 mV, at the default bias
 code.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
@@ -69,6 +69,7 @@ signed off; SIGNOFF OPEN means that everything that failed is on the pending lis
 ```
 make function    # the main job: the whole receiver from enable, PRBS-7 at tt
 make test        # the project's own tests
+make layout      # the drawn core, build/gds/piadif_core.gds
 ```
 
 `make BENCH CORNER=NAME` runs one bench at one corner, `make signoff` runs the whole sign-off as
@@ -111,9 +112,78 @@ supply current from 0.71 mA to 0.97 mA. No dead band shows in these figures, so 
 forward bias was not needed for the specification's rows; the tail sum above still shows the
 band.
 
+## Drawn core
+
+The input core is drawn by `layout/piadif_core.tcl` from the kit's Magic device generators, and
+`make layout` writes `build/gds/piadif_core.gds`. `make picture` redraws `doc/piadif_core.png`
+from it. The cell is 31.7 µm by 93.3 µm. From the bottom up it holds the latch on the substrate,
+the NMOS pair and its source resistors in a p-well over deep n-well, and the PMOS pair in its own
+n-well.
+
+![piadif_core](doc/piadif_core.png)
+
+Each input pair is drawn in two rows of ten fingers. The first row runs A B B A A B B A A B, with
+a drain between equal fingers and a source between unequal ones, and the second row is the first
+turned by 180°, so both devices share one centroid. The PMOS pair shares its source diffusion, and
+the NMOS pair, whose sources are separate, breaks its diffusion at every source. A dummy finger on
+its own diffusion ends each row, shorted to the pair's body net, so LVS drops it. A ring ties the
+PMOS n-well to SP. The NMOS p-well is tied to SN by a ring and by a tap at each end of both rows,
+because Magic rebuilds a p-well under deep n-well only around its diffusions, and an n-well ring
+over the edge of the deep n-well is tied to VDD. The source resistors sit side by side between two
+dummies whose ends all go to SN.
+
+The four latch devices share two rows. Each row holds half of every device in units of two
+fingers around one drain strip, each a cross-coupled finger with a diode, and the second row is
+the first turned by 180°. The generator alternates the gate contacts of a diffusion between the
+bottom and the top, so we place each unit's fingers so that HA's gates end up on one side and HB's
+on the other. HA and HB then run on a metal 1 comb along each row, with every drain strip straight
+into its own comb, and VSS runs on metal 3 over the middle of the rows. Cross fingers beyond the
+diodes' count stand alone at the row ends. With 13 and 17 fingers the finger over from each device
+sits in the middle of a row, so XMDA and XMDB, and XMXA and XMXB, share their centroids along the
+rows but differ by 0.26 µm and 0.20 µm across them.
+
+The latch sizes are the four numbers at the top of the script: `diode` and `cross` give each
+device's finger width, length and finger count. A new size goes there and into XMDA, XMDB, XMXA
+and XMXB in `cells/piadif_core.spice`, and nothing else changes. The script was run through DRC and
+LVS with lengths of 0.15 µm to 0.5 µm, even and odd finger counts, more diodes than cross fingers,
+and a diode and cross device of different lengths or widths.
+
+The core passes DRC and LVS with 553 fF of wiring capacitance. Magic gives the nets below the
+most, in fF.
+
+| Net | Total | Largest parts |
+|---|---|---|
+| HA | 14.3 | VSS 11.6, HB 2.6 |
+| HB | 16.8 | VSS 14.1, HA 2.6 |
+| FN1, FN2 | 32.7, 33.0 | own source (SN1, SN2) 15.9, SN 6.9 and 5.6, the other input 5.3 and 5.4 |
+| FP1, FP2 | 26.9, 29.3 | SP 20.1 and 20.2 |
+| SP | 101.5 | VSS 47.7, the n-well's 45 fF among them |
+| SN | 162.3 | VDD 120.4, the p-well's 110 fF among them |
+
+The extraction gives both well junctions as area capacitance, so the top level keeps only the
+wires between blocks. With the extracted core the receiver gives these figures, each from
+`signoff sim` at one corner. The schematic's are those of the table above, except the worst trip
+point, which was run again with `--schematic` on the same seeds.
+
+| Figure | Limit | Schematic | Drawn core |
+|---|---|---|---|
+| Propagation delay at tt (ns) | ≤ 1.5 | 0.923 | 1.110 |
+| Propagation delay at ss_cold (ns) | ≤ 1.5 | 1.173 | 1.331 |
+| Hysteresis over the trip common modes at tt (mV) | 10 to 40 | 18.2 to 20.1 | 18.2 to 20.1 |
+| Worst trip point at tt, 30 samples (mV) | ≤ 45 | 36.8 | 999, no trip point in two samples |
+| core_hysteresis, tt, ss_cold, ss_hot, ff_cold, ff_hot (mV) | ≥ 10 | | 18.2, 14.2, 25.7, 13.1, 13.5 |
+
+The worst trip point misses because each latch finger draws its own mismatch in the extracted
+netlist, and `doc/failures/09-latch-finger-mismatch.rst` explains it. The prbs and tails benches
+read currents of the core's devices by name, which the extracted netlist renumbers, so they fail
+on the drawn core (design review, R6). In `signoff/piadif_core.toml`, of kind analog, signoff
+fails core_hysteresis with "has no layout yet" for the four blocks that stay schematic, while its
+own item core_hysteresis/schematic, with the extracted core, meets the row at every corner; that
+row stands in `signoff/pending`.
+
 ## Status
 
-The first cut of every block works at every locked corner on the schematic. Not built yet: the
-real-number SystemVerilog model and its bench, the drawn and extracted core, and the three planted
+The first cut of every block works at every locked corner on the schematic, and the core is drawn.
+Not built yet: the real-number SystemVerilog model and its bench, and two of the three planted
 faults. The design review and its coverage are in `doc/design_review.rst`, and each design
 failure met so far has a note in `doc/failures/`.
