@@ -1,6 +1,7 @@
 # Piadif input core: both input pairs, the NMOS source resistors and the hysteresis latch
 
-# Device sizes: finger width and length in um, fingers per device
+# Device sizes: finger width and length in um, fingers per device. The diode is XMDA and
+# XMDB, the cross-coupled device XMXA and XMXB.
 set nmos_pair {width 10 length 0.15 fingers 10}
 set pmos_pair {width 10 length 0.15 fingers 10}
 set diode {width 0.7 length 0.15 fingers 13}
@@ -473,7 +474,6 @@ proc draw_row {name row} {
         }
         set nets [lsort -command [list by_order $bus_order] -unique $nets]
         set level($side) [dict create]
-        set lone($side) 0
         if {[dict exists $comb $side]} {
             if {[llength $nets]} {
                 error "$name: $nets cannot reach the comb side $side"
@@ -489,34 +489,19 @@ proc draw_row {name row} {
             incr i
         }
         set extent($side) [expr {$edge + max(0.35 + ($i - 1) * $bus_pitch + 0.2, 0.2)}]
-
-        # A side with one net runs its bus on metal 2 along the row, which saves a via 2 at
-        # every stub and gate, and joins the metal 3 to the strap at the row's start
-        set lone($side) [expr {[llength $nets] == 1}]
-        if {$lone($side)} {
-            set y [dict get $level($side) $nets]
-            rect m2 $left [expr {$y - 0.2}] $right [expr {$y + 0.2}]
-            via2 [expr {$left + 0.2}] $y
-            box values [um [expr {$left + 0.4}]] [um [expr {$y - 0.2}]] [um $right] [um [expr {$y + 0.2}]]
-            erase m3
-        }
     }
     foreach stub $stubs {
         lassign $stub net x y side
         set bus [dict get $level($side) $net]
         rect m2 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $bus
-        if {!$lone($side)} {
-            via2 $x $bus
-        }
+        via2 $x $bus
     }
     foreach line $lines {
         lassign $line net x y side
         set bus [dict get $level($side) $net]
         rect m1 [expr {$x - 0.085}] $y [expr {$x + 0.085}] $bus
         via1 $x $bus
-        if {!$lone($side)} {
-            via2 $x $bus
-        }
+        via2 $x $bus
     }
     return [dict create buses $buses bottom [expr {-$extent(-1)}] top $extent(1) left $left right $right]
 }
