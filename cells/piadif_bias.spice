@@ -35,18 +35,18 @@ XMNB VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=2.9 pd=1
 XMNPF NPF VBN VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XMNPC VBPF VCN NPF VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ cascode, so the line does not follow VBPF from corner to corner
 XMPFC VBPF VCP ZP VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPFD ZP VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=13.5 L=0.5 nf=1 ad=3.915 as=3.915 pd=27.58 ps=27.58  $ one finger of the fold sources
+XMPFD ZP VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=6.75 L=0.25 nf=1 ad=1.9575 as=1.9575 pd=14.08 ps=14.08  $ one finger of the fold sources
 XMPNF VBNF VBP VDD VDD sky130_fd_pr__pfet_01v8 W=40 L=0.5 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
 XMNFC VBNF VCN ZN VSS sky130_fd_pr__nfet_01v8 W=3.6 L=0.15 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
-XMNFD ZN VBNF VSS VSS sky130_fd_pr__nfet_01v8 W=3.6 L=0.5 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78  $ one finger of the fold sinks
+XMNFD ZN VBNF VSS VSS sky130_fd_pr__nfet_01v8 W=7.2 L=1 nf=1 ad=2.088 as=2.088 pd=14.98 ps=14.98  $ one finger of the fold sinks
 
 * Cascode gates
 XMPCN VCN VBP VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMNCT VCN VCN XN VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ replica of the NMOS cascodes at their mean density
 XMNCR XN VCN VSS VSS sky130_fd_pr__nfet_01v8 W=0.7 L=1 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98  $ in triode, sets FP near 0.25 V
 XMNCP VCP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMPCT VCP VCP YP VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ replica of the PMOS cascodes at their mean density
-XRPC VDD YP sky130_fd_pr__res_generic_po w=1 l=580  $ 28 kOhm, 0.28 V at 10 uA: FN stays near VDD - 0.3 V at every corner, where a triode device drops 0.25 V cold and 0.43 V hot
+XMPCT VCP VCP YP VDD sky130_fd_pr__pfet_01v8 W=2.25 L=0.15 nf=1 ad=0.6525 as=0.6525 pd=5.08 ps=5.08  $ replica of the PMOS cascodes at their mean density
+XRPC VDD YP sky130_fd_pr__res_generic_po w=1 l=550  $ 26.5 kOhm, 0.27 V at 10 uA: FN stays near VDD - 0.3 V at every corner, where a triode device drops 0.25 V cold and 0.43 V hot
 
 * Enable clamps
 XMCF VBPF EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -23,14 +23,14 @@ XMPTR1 FN1 TRK VDD VDD sky130_fd_pr__pfet_01v8 W=72 L=0.5 nf=8 ad=10.44 as=13.05
 XMPTR2 FN2 TRK VDD VDD sky130_fd_pr__pfet_01v8 W=72 L=0.5 nf=8 ad=10.44 as=13.05 pd=74.32 ps=92.9
 
 * Fixed fold sources and PMOS cascodes
-XMPF1 FN1 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=162 L=0.5 nf=12 ad=23.49 as=27.405 pd=165.48 ps=193.06  $ 220 uA, 12 fingers of the line's 18 uA diode; L = 0.5 um at four times the first area for matching
-XMPF2 FN2 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=162 L=0.5 nf=12 ad=23.49 as=27.405 pd=165.48 ps=193.06
-XMPC1 HA VCP FN1 VDD sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74  $ carries the current of HA, up to about 200 uA
-XMPC2 HB VCP FN2 VDD sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XMPF1 FN1 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=81 L=0.25 nf=12 ad=11.745 as=13.7025 pd=84.48 ps=98.56  $ 220 uA, 12 fingers of the line's 18 uA diode; L = 0.5 um at four times the first area for matching
+XMPF2 FN2 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=81 L=0.25 nf=12 ad=11.745 as=13.7025 pd=84.48 ps=98.56
+XMPC1 HA VCP FN1 VDD sky130_fd_pr__pfet_01v8 W=30 L=0.15 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16  $ carries the current of HA, up to about 200 uA
+XMPC2 HB VCP FN2 VDD sky130_fd_pr__pfet_01v8 W=30 L=0.15 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
 
 * Bottom sinks and NMOS cascodes
-XMNS1 FP1 VBNF VSS VSS sky130_fd_pr__nfet_01v8 W=36 L=0.5 nf=10 ad=5.22 as=6.264 pd=38.9 ps=46.68  $ 200 uA, 1.25 I_T; 10 fingers of the line's diode at four times the first area for matching
-XMNS2 FP2 VBNF VSS VSS sky130_fd_pr__nfet_01v8 W=36 L=0.5 nf=10 ad=5.22 as=6.264 pd=38.9 ps=46.68
+XMNS1 FP1 VBNF VSS VSS sky130_fd_pr__nfet_01v8 W=72 L=1 nf=10 ad=10.44 as=12.528 pd=74.9 ps=89.88  $ 200 uA, 1.25 I_T; 10 fingers of the line's diode at four times the first area for matching
+XMNS2 FP2 VBNF VSS VSS sky130_fd_pr__nfet_01v8 W=72 L=1 nf=10 ad=10.44 as=12.528 pd=74.9 ps=89.88
 XMNC1 FN1 VCN FP1 VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16  $ folds up into FN1, never into HA, so HA may fall to ground
 XMNC2 FN2 VCN FP2 VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 

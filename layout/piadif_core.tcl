@@ -4,9 +4,9 @@
 # XMDB, the cross-coupled device XMXA and XMXB.
 set nmos_pair {width 10 length 0.15 fingers 10}
 set pmos_pair {width 10 length 0.15 fingers 10}
-set diode {width 0.7 length 0.15 fingers 13}
-set cross {width 0.7 length 0.15 fingers 17}
-set resistor {width 1 length 6}
+set diode {width 1.6 length 0.4 fingers 2}
+set cross {width 1.95 length 0.4 fingers 2}
+set resistor {width 1 length 8}
 
 # Routing in um
 set bus_pitch 0.8
