@@ -1,6 +1,13 @@
 * Piadif testbench fixture: LVDS source, receiver and flip-flop load
 .include ../cells/piadif.spice
 
+* The blocks that stay schematic. A configuration that lists a block gives its own netlist first,
+* and ngspice keeps the first definition of a subcircuit.
+.include ../cells/piadif_term.spice
+.include ../cells/piadif_bias.spice
+.include ../cells/piadif_fold.spice
+.include ../cells/piadif_out.spice
+
 * Supplies and reference
 VDD vdd 0 {vsup}
 VBENCH vbench 0 {vsup}
