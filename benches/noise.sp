@@ -6,7 +6,7 @@
 
 VCM cm 0 0.9
 VEN en 0 {vsup}
-VPAT pattern 0 DC 0 AC 1
+VPAT pattern 0 DC 1 AC 1
 
 .control
 * Vectors made before the first analysis sit in the const plot, which every later plot can read.
@@ -17,12 +17,14 @@ let input_uv = 0
 let top = @vdd[dc] - 0.1
 set modes = ( 0.1 0.9 $&top )
 
+* The termination is measured with the input at +1 V on VPAT, and the noise at zero input.
 * The cross-coupled devices are turned off with a 2 V threshold shift, so HA and HB see only
 * their diodes and the operating point at zero input is stable. What is left is the linear front
 * end: pairs, folds, cascodes and diodes. Its noise at the pins is what moves the trip points.
 save v(inp) v(inn) v(srcp)
 .include termination.inc
 save all
+alter vpat dc = 0
 alter @m.xdut.xcore.xmxa.msky130_fd_pr__nfet_01v8[delvto] = 2
 alter @m.xdut.xcore.xmxb.msky130_fd_pr__nfet_01v8[delvto] = 2
 

@@ -18,7 +18,7 @@ XMP2 FP2 INN SP SP sky130_fd_pr__pfet_01v8 W=100 L=0.15 nf=10 ad=14.5 as=17.4 pd
 * at L = 0.15 um, and the gates add less to HA and HB than a longer L would.
 XMDA HA HA VSS VSS sky130_fd_pr__nfet_01v8 W=3.2 L=0.4 nf=2 ad=0.464 as=0.928 pd=3.78 ps=7.56  $ diode, two 1.6 um fingers, about 110 uA at full steer
 XMDB HB HB VSS VSS sky130_fd_pr__nfet_01v8 W=3.2 L=0.4 nf=2 ad=0.464 as=0.928 pd=3.78 ps=7.56
-XMXA HA HB VSS VSS sky130_fd_pr__nfet_01v8 W=3.9 L=0.4 nf=2 ad=0.5655 as=1.131 pd=4.48 ps=8.96  $ cross-coupled, 1.22 times the diode for about 22 mV of hysteresis at tt
-XMXB HB HA VSS VSS sky130_fd_pr__nfet_01v8 W=3.9 L=0.4 nf=2 ad=0.5655 as=1.131 pd=4.48 ps=8.96
+XMXA HA HB VSS VSS sky130_fd_pr__nfet_01v8 W=3.94 L=0.4 nf=2 ad=0.5713 as=1.1426 pd=4.52 ps=9.04  $ cross-coupled, 1.23 times the diode for about 23 mV of hysteresis at tt
+XMXB HB HA VSS VSS sky130_fd_pr__nfet_01v8 W=3.94 L=0.4 nf=2 ad=0.5713 as=1.1426 pd=4.52 ps=9.04
 
 .ends piadif_core

@@ -135,3 +135,87 @@ them. Each has a failure note in doc/failures.
      - blocks the specification
      - A 5 uA standing current in the diode.
      - pwd at every corner
+
+Review of the first circuit
+---------------------------
+
+The first circuit was measured as it landed, on the schematic, at the locked corners, at eight
+crossings and with 300 mismatch samples at ss_hot and ff_cold. The findings and what became of
+them are below. Unless a row says otherwise, the figures after the fix come from the drawn and
+extracted core in the receiver, with the other blocks on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 26 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Input offset sigma 9 mV to 11 mV at every corner; in 300 samples the worst trip point
+       passed 45 mV in 7 at ss_hot and 2 at ff_cold. Fold sinks, fold sources, tracking sources
+       and the latch made over 90% of it.
+     - likely miss
+     - Fold sinks at L = 1 um (twenty times their area), fold sources at 1.6 times their width,
+       the fold source line cascoded so that it tracks the sink line, the latch at L = 0.4 um.
+       The offset sigma is now 6 mV to 7 mV and the worst trip point of 30 samples at most
+       35.5 mV (ss_hot).
+     - trip_point at every corner; the 300-sample runs at ss_hot and ff_cold in Matching and
+       hysteresis
+   * - R2
+     - The hysteresis moved 1.16 mV per mV of VT difference in the latch and ran from 0.01 mV to
+       60 mV under mismatch; nothing judged a part that lost its hysteresis.
+     - blocks a usable product
+     - Latch at L = 0.4 um and about 0.25 V of overdrive in two wide fingers a device, with a
+       10 uA bleed on each latch node. The latch's share of the hysteresis spread fell by about
+       a factor of three. The project's own row hysteresis_floor holds every sample to 5 mV.
+       It is met at four corners; at ff_cold one sample of 30 keeps 2.76 mV at the top common
+       mode, so the row is pending after three recorded attempts.
+     - hysteresis_floor (own row, 30 samples at every corner); Matching and hysteresis
+   * - R3
+     - 9.55 mV of hysteresis at fs, -40 C, 1.6 V, CM 0.7 V, and about 10.5 mV at the two ff
+       crossings at 1.6 V.
+     - misses a row at a crossing
+     - The resized latch raised the hysteresis there; the crossing run on the drawn core is in
+       Crossings, and each case that missed is a row of signoff/crossings.toml.
+     - signoff/crossings.toml, run by CI; make crossings
+   * - R4
+     - Saturation margin under 50 mV on the fold sinks, fold sources, PMOS tail, NMOS pair at
+       ff_hot and the NMOS tail at ss_cold.
+     - margin
+     - FP raised by 40 mV (XMNCR), FN held 0.25 V to 0.3 V below VDD by a poly drop in place of
+       a triode PMOS, fold sources wider. Every device meant to be saturated keeps 50 mV at every
+       corner but the two tails at ss_cold (NMOS tail in the dead band, PMOS tail at the top
+       common mode), which belong with tail_sum.
+     - headroom bench, run on the schematic at the five corners and recorded in Headroom
+   * - R5
+     - Pulse-width distortion 108 ps to 109 ps at ff_hot, because the rise and fall paths of
+       the output converter differ by one mirror.
+     - margin
+     - PMOS mirror at L = 0.25 um, a larger standing current in its diode, and a mirror ratio
+       that centres the distortion. At most 45 ps at every corner.
+     - pwd at every corner; failure note on the output paths
+   * - R6
+     - prbs and tails read core devices by name; a PRBS run that stopped early could print 0
+       errors.
+     - measurement
+     - Currents read in piadif_fold; the patterns run ten bits past the last counted bit; the
+       count fails when the transient ended before its last sample.
+     - prbs and tails on the drawn core; the project's tests of errors.inc
+   * - R7
+     - No figure for the time from EN to good data or for the disabled current.
+     - missing figure
+     - Not built yet; it belongs with the datasheet.
+     - signoff/pending (enable bench)
+   * - R8
+     - delay and spread took the first crossing of VDD/2 in either direction.
+     - measurement
+     - Each edge is timed in its own direction, and a point fails when OUT did not start on the
+       other side.
+     - delay and spread; the project's tests of edge.inc
+
+The macro has no feedback amplifier and no self-biased block. IREF feeds the bias, and the
+replica stacks that set the cascode levels and the switch reference are open loop, so no
+stability or start-up row applies.

@@ -5,7 +5,7 @@
 set nmos_pair {width 10 length 0.15 fingers 10}
 set pmos_pair {width 10 length 0.15 fingers 10}
 set diode {width 1.6 length 0.4 fingers 2}
-set cross {width 1.95 length 0.4 fingers 2}
+set cross {width 1.97 length 0.4 fingers 2}
 set resistor {width 1 length 8}
 
 # Routing in um

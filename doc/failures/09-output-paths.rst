@@ -67,3 +67,7 @@ L = 0.4 um (widths unchanged, a copy of the cells and of the pwd bench), the dis
 between 28 ps and 70 ps over the ten points, and XMPOA at W = 3.5 um brought it back to 26 ps at
 most. In that trial, narrowing XMPOA by 0.5 um moved every corner by 25 ps to 55 ps towards a late
 rising edge, so XMPOA's width is the one to retune whenever the latch changes.
+
+The latch later moved to L = 0.4 um. XMOA and XMOB are now one finger of its diode (1.6 um at
+L = 0.4 um) and XMPOA is 2.75 um wide. On the drawn core the distortion is at most 45 ps at the
+five corners (pwd bench, extracted).

@@ -17,6 +17,9 @@ against 4.2 mV on the schematic, and the drawn XMXA 7.2 mV against 3.6 mV. The i
 fingers of 10 µm, lose only 6%. The latch was already the largest part of the hysteresis spread
 (design review, R1 and R2), so the drawn core doubles it.
 
-**Fix.** Not made with the drawing, which keeps the schematic's fingers. The latch is to be
-resized, and its finger width now matters as much as its area, because the benches simulate the
-extracted core. Until then trip_point misses at tt on the extracted core.
+**Fix.** The latch was redrawn with two fingers a device, 1.6 um for the diodes and 1.95 um for the
+cross-coupled devices, at L = 0.4 um. The factor for one of these fingers is 1.40 (diode) and
+1.33 (cross-coupled), so the drawn devices now lose only about 12% against a schematic device of
+the same total width. The layout script takes each device's finger width, length and count as
+its own numbers, so the two can differ while each pair keeps its common centroid. The resized
+latch and its figures are in Matching and hysteresis, under Latch.

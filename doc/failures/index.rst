@@ -1,10 +1,11 @@
 Design failures
 ===============
 
-Each note records a failure met while designing the first cut, its cause and its fix. The figures
-in them come from short ngspice decks run by hand on the schematic of the time, at the corner
-named, and those decks were not kept, except in the note on the drawn core, which names the
-signoff runs it comes from. The benches in benches/ measure the design as it is now.
+Each note records a failure met while designing, its cause and its fix. The figures in the first
+eight come from short ngspice decks run by hand on the schematic of the time, at the corner named,
+and those decks were not kept. The later notes name the bench and the view (schematic or extracted)
+of each figure; where a figure comes from a short deck run by hand, they say so, and those decks
+were not kept either. The benches in benches/ measure the design as it is now.
 
 .. toctree::
 
@@ -18,3 +19,8 @@ signoff runs it comes from. The benches in benches/ measure the design as it is 
    08-device-bypass
    09-output-paths
    10-latch-finger-mismatch
+   11-model-bins
+   12-fn-bias-temperature
+   13-trip-common-mode-step
+   14-latch-speed
+   15-top-cm-hysteresis

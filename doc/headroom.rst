@@ -1,0 +1,59 @@
+Headroom
+========
+
+Every transistor meant to be saturated must keep at least 50 mV of VDS - VDSAT at every corner,
+over the common-mode grid, at +-100 mV of input both ways. The headroom bench checks this. At
+each common mode and input sign it holds the opposite input for 2 ns, switches and runs 12 ns of
+transient, so the latch is in a defined state, and then reads VDS and VDSAT of every device at
+the last point. It reads the devices by name, so it runs on the schematic
+(`make headroom`, or `signoff sim signoff/piadif.toml headroom --corner C --schematic`).
+Switches, enable clamps, the devices that are in triode by design (the self-cascode lower
+halves, the cascode level setters, the latch's on-side cross-coupled device and bleed, the
+output mirror device that holds OX at a rail) and the idle input device are left out; the deck
+lists them with their reasons.
+
+Fold levels
+-----------
+
+The stack from VDD to the latch is tight at 1.6 V: fold source, PMOS cascode, and a latch node
+that sits about 1 V up when high. FN must stay low enough for the fold sources and high enough
+for the PMOS cascodes and for the NMOS pair at the top common mode, where the pair's source is
+only about 0.45 V below its gate at ff. A triode PMOS used to set the drop from VDD to FN, and
+its drop went from 0.25 V cold to 0.43 V hot, the wrong way for both ends. A 26.5 kOhm poly
+resistor (XRPC) now gives 0.27 V at the line's 10 uA at every corner, within the resistor's
+own spread. FP sits near 0.25 V (XMNCR), 40 mV higher than before, for the fold sinks.
+
+Results
+-------
+
+Smallest margins over the grid, from one run of the headroom bench at each of the five corners
+on the schematic of the final cells:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Smallest margins (mV), device at common mode and sign
+     - Under 50 mV
+   * - tt
+     - XMPT 62.5 (1.7 V), XMNFD 66.7, XMPTR 74.5, XMPF 74.8 (0.1 V)
+     - none
+   * - ss_cold
+     - XMNT -29.9 (0.5 V), XMPT 21.5 (1.5 V), XMNS 58.4 (1.5 V), XMNFD 59.0, XMPF 63.4 (0.1 V)
+     - XMNT, XMPT
+   * - ss_hot
+     - XMPT 53.5 (1.5 V), XMPC 64.8 (0.1 V), XMNFD 77.7, XMNS 78.1
+     - none
+   * - ff_cold
+     - XMNFD 66.6, XMPF 78.0 (0.1 V), XMPTR 78.2 (1.5 V), XMNS 82.9
+     - none
+   * - ff_hot
+     - XMNFD 70.4, XMP1/XMP2 84.5 (0.1 V), XMN1/XMN2 91.5 (1.88 V)
+     - none
+
+The two misses are the tails at ss, -40 C and 1.6 V. The NMOS tail is in triode for CM 0.5 V to
+0.65 V, where the NMOS pair has no room yet, and the PMOS tail keeps only 21.5 mV at CM 1.5 V,
+where the switch reference leaves it about 0.1 V and hands its current to the NMOS pair. Both
+are the dead band behind the own row tail_sum, which is pending. A larger switch-reference drop
+(15 kOhm for 0.15 V) gave the PMOS tail 66 mV but cut the tail sum at ss_cold from 0.71 to 0.58,
+so it was not kept. The receiver still meets every row at that corner.
