@@ -23,8 +23,8 @@ XMPTR1 FN1 TRK VDD VDD sky130_fd_pr__pfet_01v8 W=72 L=0.5 nf=8 ad=10.44 as=13.05
 XMPTR2 FN2 TRK VDD VDD sky130_fd_pr__pfet_01v8 W=72 L=0.5 nf=8 ad=10.44 as=13.05 pd=74.32 ps=92.9
 
 * Fixed fold sources and PMOS cascodes
-XMPF1 FN1 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=81 L=0.25 nf=12 ad=11.745 as=13.7025 pd=84.48 ps=98.56  $ 220 uA, 12 fingers of the line's 18 uA diode; L = 0.5 um at four times the first area for matching
-XMPF2 FN2 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=81 L=0.25 nf=12 ad=11.745 as=13.7025 pd=84.48 ps=98.56
+XMPF1 FN1 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=113.4 L=0.35 nf=12 ad=16.443 as=19.1835 pd=116.88 ps=136.36  $ 220 uA, 12 fingers of the line's 18 uA diode; L = 0.35 um at twice the first area, for matching without loading FN too much
+XMPF2 FN2 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=113.4 L=0.35 nf=12 ad=16.443 as=19.1835 pd=116.88 ps=136.36
 XMPC1 HA VCP FN1 VDD sky130_fd_pr__pfet_01v8 W=30 L=0.15 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16  $ carries the current of HA, up to about 200 uA
 XMPC2 HB VCP FN2 VDD sky130_fd_pr__pfet_01v8 W=30 L=0.15 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
 
