@@ -46,7 +46,7 @@ ss-cold: patterns layout
 
 # Recorded runs outside CI. headroom and noise read devices of the core by name, so they run on
 # the schematic; the others run on what signoff/piadif.toml gives them.
-RECORD_CORNERS := tt ss_cold ff_hot
+RECORD_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 CROSSINGS := sf_cold fs_cold sf_hot fs_hot ss_cold_1v98 ff_hot_1v6 ff_cold_1v6 ss_hot_1v98
 
 headroom noise: patterns layout

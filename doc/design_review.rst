@@ -135,6 +135,32 @@ them. Each has a failure note in doc/failures.
      - blocks the specification
      - A 5 uA standing current in the diode.
      - pwd at every corner
+   * - C4
+     - A diode and cross-coupled latch that carries the whole standing current needs a width
+       ratio close to its offset of about 1.1, so its hysteresis is a small difference and moves
+       with every mV of latch VT.
+     - likely miss
+     - A 10 uA bleed from the VBN line on each latch node (XMBA, XMBB in piadif_fold) takes part
+       of the standing current past the latch. Worked through: on the low node the bleed falls
+       into triode with the node at 0.02 V to 0.1 V and takes what is left, so the low state
+       holds, and its own mismatch moves the offset by 0.4 mV to 0.6 mV (one sigma).
+     - trip at every corner, with 30 samples (hysteresis_floor, trip_point)
+   * - C5
+     - A triode PMOS set FN's distance from VDD, 0.25 V cold and 0.43 V hot, so either the fold
+       sources or the NMOS pair at the top common mode lost saturation.
+     - likely miss
+     - A poly resistor (XRPC) in the cascode replica's stack gives 0.27 V at the line's 10 uA at
+       every corner. Worked through at ss_cold CM 0.1 V (fold sources), ss_hot CM 0.1 V (PMOS
+       cascodes under a latch node at 1.04 V) and ff_hot CM 1.88 V (NMOS pair).
+     - headroom bench at the five corners
+   * - C6
+     - The fold source line's NMOS mirror sat at VBPF, 0.37 V cold and 1.03 V hot, so channel
+       length modulation moved the fold sources by 10% against the sinks over the corners, and
+       the standing current in HA and HB with them.
+     - margin
+     - An NMOS cascode at VCN (XMNPC in piadif_bias) holds the mirror's drain near the fold
+       nodes' level. The line is 18 uA, so the fold sources take 12 fingers for 220 uA.
+     - trip at every corner (hysteresis_min, hysteresis_max)
 
 Review of the first circuit
 ---------------------------
@@ -158,10 +184,10 @@ extracted core in the receiver, with the other blocks on the schematic.
        passed 45 mV in 7 at ss_hot and 2 at ff_cold. Fold sinks, fold sources, tracking sources
        and the latch made over 90% of it.
      - likely miss
-     - Fold sinks at L = 1 um (twenty times their area), fold sources at 1.6 times their width,
-       the fold source line cascoded so that it tracks the sink line, the latch at L = 0.4 um.
-       The offset sigma is now 6 mV to 7 mV and the worst trip point of 30 samples at most
-       35.5 mV (ss_hot).
+     - Fold sinks at L = 1 um (twenty times their area), fold sources at L = 0.35 um (twice
+       their area), the fold source line cascoded so that it tracks the sink line, the latch at
+       L = 0.4 um. The offset sigma is now 4 mV to 7 mV and the worst trip point of 30 samples
+       25.3 mV to 40.4 mV over the corners (ss_hot the largest).
      - trip_point at every corner; the 300-sample runs at ss_hot and ff_cold in Matching and
        hysteresis
    * - R2
@@ -170,9 +196,9 @@ extracted core in the receiver, with the other blocks on the schematic.
      - blocks a usable product
      - Latch at L = 0.4 um and about 0.25 V of overdrive in two wide fingers a device, with a
        10 uA bleed on each latch node. The latch's share of the hysteresis spread fell by about
-       a factor of three. The project's own row hysteresis_floor holds every sample to 5 mV.
-       It is met at four corners; at ff_cold one sample of 30 keeps 2.76 mV at the top common
-       mode, so the row is pending after three recorded attempts.
+       a factor of three. The project's own row hysteresis_floor holds every sample to 5 mV, and
+       is met at every corner; the least is 6.4 mV at ff_cold, where 8 of 30 samples stay under
+       the specification's 10 mV.
      - hysteresis_floor (own row, 30 samples at every corner); Matching and hysteresis
    * - R3
      - 9.55 mV of hysteresis at fs, -40 C, 1.6 V, CM 0.7 V, and about 10.5 mV at the two ff
@@ -186,7 +212,7 @@ extracted core in the receiver, with the other blocks on the schematic.
        ff_hot and the NMOS tail at ss_cold.
      - margin
      - FP raised by 40 mV (XMNCR), FN held 0.25 V to 0.3 V below VDD by a poly drop in place of
-       a triode PMOS, fold sources wider. Every device meant to be saturated keeps 50 mV at every
+       a triode PMOS. Every device meant to be saturated keeps 50 mV at every
        corner but the two tails at ss_cold (NMOS tail in the dead band, PMOS tail at the top
        common mode), which belong with tail_sum.
      - headroom bench, run on the schematic at the five corners and recorded in Headroom

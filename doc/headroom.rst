@@ -33,26 +33,26 @@ on the schematic of the final cells:
    :header-rows: 1
 
    * - Corner
-     - Smallest margins (mV), device at common mode and sign
+     - Smallest margins (mV), device (common mode)
      - Under 50 mV
    * - tt
-     - XMPT 62.5 (1.7 V), XMNFD 66.7, XMPTR 74.5, XMPF 74.8 (0.1 V)
+     - XMPT 62.5 (1.7 V), XMNFD 66.7, XMPTR 74.7 (1.3 V), XMNS 79.6 (1.7 V)
      - none
    * - ss_cold
-     - XMNT -29.9 (0.5 V), XMPT 21.5 (1.5 V), XMNS 58.4 (1.5 V), XMNFD 59.0, XMPF 63.4 (0.1 V)
+     - XMNT -29.9 (0.5 V), XMPT 21.4 (1.5 V), XMNS 58.3 (1.5 V), XMNFD 59.0
      - XMNT, XMPT
    * - ss_hot
-     - XMPT 53.5 (1.5 V), XMPC 64.8 (0.1 V), XMNFD 77.7, XMNS 78.1
+     - XMPT 53.5 (1.5 V), XMPC 65.1 (0.1 V), XMNFD 77.7, XMNS 78.0 (1.5 V)
      - none
    * - ff_cold
-     - XMNFD 66.6, XMPF 78.0 (0.1 V), XMPTR 78.2 (1.5 V), XMNS 82.9
+     - XMNFD 66.6, XMPTR 78.3 (1.5 V), XMNS 82.6 (1.88 V)
      - none
    * - ff_hot
-     - XMNFD 70.4, XMP1/XMP2 84.5 (0.1 V), XMN1/XMN2 91.5 (1.88 V)
+     - XMNFD 70.4, XMP1/XMP2 84.6 (0.1 V), XMN1/XMN2 85.1 (1.88 V)
      - none
 
 The two misses are the tails at ss, -40 C and 1.6 V. The NMOS tail is in triode for CM 0.5 V to
-0.65 V, where the NMOS pair has no room yet, and the PMOS tail keeps only 21.5 mV at CM 1.5 V,
+0.65 V, where the NMOS pair has no room yet, and the PMOS tail keeps only 21.4 mV at CM 1.5 V,
 where the switch reference leaves it about 0.1 V and hands its current to the NMOS pair. Both
 are the dead band behind the own row tail_sum, which is pending. A larger switch-reference drop
 (15 kOhm for 0.15 V) gave the PMOS tail 66 mV but cut the tail sum at ss_cold from 0.71 to 0.58,

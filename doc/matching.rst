@@ -1,0 +1,161 @@
+Matching and hysteresis
+=======================
+
+The receiver's threshold is an offset plus or minus half the hysteresis. Both come from current
+comparisons: the fold hands the input pairs' currents to HA and HB, and the diode and
+cross-coupled load there flips when the current into the low node exceeds what its cross-coupled
+device can sink. Any VT difference that moves a current in the fold or the latch moves the
+threshold. The kit gives FETs VT mismatch only, so everything below is VT mismatch, and poly
+resistor mismatch for the source resistors.
+
+How a device moves the threshold
+--------------------------------
+
+We measured each device's share directly. The trip bench ran once with no mismatch, and once
+more for each device with its VT raised by 2 mV (an `alter` of the instance's delvto after the
+termination scaling). The change of offset and hysteresis per mV, times the kit's VT sigma for
+that device (3.356 mV um for nfet_01v8 and 5.856 mV um for pfet_01v8 over the root of W L, with
+the kit's geometry factor), gives each device's contribution, and their root sum of squares the
+sigma. These runs use the schematic core and scratch decks that were not kept; the 30-sample
+runs below use the drawn core.
+
+On the first circuit at ss_hot the latch moved the hysteresis by about 1.05 mV for each mV of VT
+difference, and its four devices alone gave a hysteresis sigma of 8 mV. The fold sources and sinks
+moved the offset by about 2 mV per mV. On the final circuit at ss_hot the sums come to an offset
+sigma of 4.9 mV at CM 0.8 V and 6.6 mV at the top common mode, and a hysteresis sigma of 3.5 mV
+and 4.7 mV. The largest offset shares (one sigma, mV) are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Mid CM
+     - Top CM
+     - Note
+   * - fold sources XMPF1, XMPF2
+     - 2.5 to 2.6 each
+     - 3.3 each
+     - at L = 0.35 um; at L = 0.25 um they gave 3.5 and 4.6
+   * - latch, each of four
+     - 0.9 to 1.1
+     - 1.3 to 1.4
+     - the drawn fingers add about 12%
+   * - PMOS pair, each
+     - 1.4
+     - 0
+     - works only below about 1.1 V at ss_hot
+   * - tracking sources XMPTR1, XMPTR2
+     - 0.5
+     - 1.9
+     - carry the NMOS tail at the top
+   * - NMOS pair, each
+     - 0.3
+     - 1.2
+     -
+   * - fold sinks XMNS1, XMNS2
+     - 0.9
+     - 1.2
+     - at L = 1 um, twenty times their first area
+
+The hysteresis spread comes almost all from the latch (1.5 mV to 1.9 mV each at CM 0.8 V, 1.9 mV
+to 2.5 mV at the top) and, at the top common mode, from the tracking mirror (XMTR and XMPTRD,
+0.8 mV and 0.9 mV), which sets the standing current there.
+
+Latch
+-----
+
+The hysteresis is a difference: the latch flips where the current ratio reaches the width ratio
+of the cross-coupled device to the diode, less an offset of about 10% that comes from the diode's
+much larger VDS. With the first latch a width ratio of 17/13 gave 19 mV, and a VT step in one
+device moved the ratio by gm/I times the step, about 12.5 /V at L = 0.15 um, so a few mV of VT
+difference removed the hysteresis altogether. The fix is less gm/I and more area without making
+HA and HB slow, since the delay grows by about 8.5 ps for every fF on those nodes at ss_cold. We
+tried, all at the five corners (trip bench, nominal, and the sensitivity runs above):
+
+#. L = 0.5 um with a 20 uA bleed on each latch node and the fold devices at four times their area
+   (schematic). The latch's hysteresis sigma fell from 8.2 mV to 2.4 mV at tt, and the 30-sample
+   floor was 3.1 mV at ss_cold, but the delay at ss_cold rose to 1.32 ns before extraction.
+#. L = 0.4 um in 0.8 um fingers, with a 10 uA bleed and 385 Ohm of NMOS source degeneration
+   (schematic). The 30-sample floor was 6.9 mV (ff_cold) and the worst trip point 36.7 mV
+   (ss_hot), but the drawn core, where each narrow finger draws its own mismatch, gave 1.44 ns
+   at ss_cold and a floor of 2.2 mV.
+#. L = 0.4 um in two fingers a device, 1.6 um for the diodes and 1.97 um for the cross-coupled
+   devices, a 10 uA bleed, PMOS cascodes of 30 um and the fold sources at L = 0.35 um (drawn
+   core). This is the circuit as it stands.
+
+The bleed (XMBA, XMBB in piadif_fold, one 10 uA unit of the VBN line on each node) takes part of
+the standing current past the latch, so the same hysteresis needs a stronger cross-coupled pair.
+
+Results over 30 samples
+-----------------------
+
+The trip bench with the drawn and extracted core, the locked 30 fixed seeds at each corner
+(`signoff sim signoff/piadif.toml trip --corner C`). The hysteresis is the nominal range over the
+six trip common modes; the others are over the 30 samples. The offset sigma is at CM 0.8 V and
+at the top common mode.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Hysteresis, nominal (mV)
+     - Least hysteresis of a sample (mV)
+     - Samples under 10 mV
+     - Offset sigma (mV)
+     - Worst trip point (mV)
+   * - tt
+     - 22.5 to 24.9
+     - 14.6
+     - 0
+     - 4.1, 6.5
+     - 31.8
+   * - ss_cold
+     - 20.5 to 33.3
+     - 10.9
+     - 0
+     - 6.8, 6.8
+     - 35.4
+   * - ss_hot
+     - 32.2 to 37.4
+     - 23.6
+     - 0
+     - 4.3, 7.0
+     - 40.4
+   * - ff_cold
+     - 14.6 to 17.5
+     - 6.4
+     - 8
+     - 4.1, 6.3
+     - 25.3
+   * - ff_hot
+     - 21.1 to 30.5
+     - 13.4
+     - 0
+     - 4.8, 6.5
+     - 28.3
+
+The first circuit gave worst trip points of 33.6 mV to 41.6 mV and least hysteresis down to
+0.01 mV over the same kind of run on the schematic. The row hysteresis_floor (at least 5 mV in
+every sample at every corner) is met; the 10 mV of the specification is not reached in 8 of the
+30 samples at ff_cold, all at the top common mode or close to it, where the hysteresis dips at ff
+(see the failure note on the top common mode). The worst trip point is under the aim of 35 mV at
+three corners and at 35.4 mV and 40.4 mV at ss_cold and ss_hot, where the hysteresis is largest.
+Sample 10 is the worst at every corner: its latch draw raises the hysteresis by about 9 mV and
+its offset is 17 mV at the top common mode.
+
+300 samples
+-----------
+
+{MC300}
+
+Noise
+-----
+
+The noise bench opens the latch (the cross-coupled devices are turned off by a 2 V threshold
+shift, so HA and HB see only their diodes), refers the noise between HA and HB from 1 kHz to
+10 GHz to the pins through the gain at 1 MHz, and takes the largest of CM 0.1 V, 0.9 V and
+VDD - 0.1 V. It runs on the schematic, because it finds the cross-coupled devices by name
+(`make noise`). This is an estimate from .noise, since ngspice has no periodic noise analysis
+and its devices make no noise in a transient.
+
+{NOISE}
