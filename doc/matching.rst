@@ -146,7 +146,47 @@ its offset is 17 mV at the top common mode.
 300 samples
 -----------
 
-{MC300}
+The trip bench ran once more with 300 fixed-seed samples at ss_hot and at ff_cold, outside CI,
+on the drawn core (`make mismatch`). ss_hot gives the largest trip points and ff_cold the smallest
+hysteresis.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_hot
+     - ff_cold
+   * - Worst trip point: mean, sigma (mV)
+     - 24.8, 5.4
+     - 13.9, 4.6
+   * - Worst trip point: largest (mV)
+     - 41.7
+     - 27.4
+   * - Samples over 45 mV, over 35 mV
+     - 0, 14
+     - 0, 0
+   * - Offset sigma at CM 0.8 V and at the top (mV)
+     - 4.6, 7.4
+     - 4.6, 6.7
+   * - Hysteresis sigma at CM 0.8 V and at the top (mV)
+     - 5.2, 6.6
+     - 5.2, 5.7
+   * - Least hysteresis of a sample: mean, least (mV)
+     - 32.0, 15.9
+     - 14.7, 0.4
+   * - Samples with least hysteresis under 10 mV, under 5 mV
+     - 0, 0
+     - 65, 10
+
+The first circuit gave 7 of 300 over 45 mV at ss_hot and 2 at ff_cold, with hysteresis from
+5.1 mV to 60.5 mV at ss_hot and down to 0.01 mV at ff_cold (125 of 298 under 10 mV).
+
+The worst trip point now stays under 45 mV in all 600 samples. The hysteresis does not yet hold
+in every part: at ff_cold 10 of 300 samples keep less than 5 mV somewhere, 3.3% of parts, almost
+all at the top common mode, the least 0.4 mV (sample 276, which keeps 3.7 mV to 4.6 mV at the
+other common modes). The locked 30 seeds all keep at least 6.4 mV, so the row hysteresis_floor
+is met by its own count, but the 300 samples show that it is met with little to spare at ff_cold.
+Closing it needs the top-CM dip at ff mended or a latch with less mismatch at the same speed.
 
 Noise
 -----
@@ -158,4 +198,30 @@ VDD - 0.1 V. It runs on the schematic, because it finds the cross-coupled device
 (`make noise`). This is an estimate from .noise, since ngspice has no periodic noise analysis
 and its devices make no noise in a transient.
 
-{NOISE}
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain at 1 MHz (V/V)
+     - Input-referred noise, rms (uV)
+   * - tt
+     - 1.48 to 2.01
+     - 598 to 835
+   * - ss_cold
+     - 1.38 to 2.18
+     - 469 to 790
+   * - ss_hot
+     - 1.45 to 1.87
+     - 746 to 1011
+   * - ff_cold
+     - 1.47 to 1.96
+     - 511 to 721
+   * - ff_hot
+     - 1.42 to 1.60
+     - 844 to 991
+
+The ranges are over the three common modes (noise bench, schematic, one run at each corner). The
+5 mV of the hysteresis floor is at least five times the largest of these, 1.0 mV, and the
+specification's 10 mV ten times. The figure is conservative: it integrates the output noise up to
+10 GHz, far past the latch's own bandwidth, and refers all of it through the low-frequency gain of
+the opened front end.
