@@ -29,7 +29,7 @@ XMPC1 HA VCP FN1 VDD sky130_fd_pr__pfet_01v8 W=30 L=0.15 nf=3 ad=5.8 as=5.8 pd=4
 XMPC2 HB VCP FN2 VDD sky130_fd_pr__pfet_01v8 W=30 L=0.15 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
 
 * Bottom sinks and NMOS cascodes
-XMNS1 FP1 VBNF VSS VSS sky130_fd_pr__nfet_01v8 W=72 L=1 nf=10 ad=10.44 as=12.528 pd=74.9 ps=89.88  $ 200 uA, 1.25 I_T; 10 fingers of the line's diode at four times the first area for matching
+XMNS1 FP1 VBNF VSS VSS sky130_fd_pr__nfet_01v8 W=72 L=1 nf=10 ad=10.44 as=12.528 pd=74.9 ps=89.88  $ 200 uA, 1.25 I_T; 10 fingers of the line's diode at twenty times the first area for matching, since FP barely moves
 XMNS2 FP2 VBNF VSS VSS sky130_fd_pr__nfet_01v8 W=72 L=1 nf=10 ad=10.44 as=12.528 pd=74.9 ps=89.88
 XMNC1 FN1 VCN FP1 VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16  $ folds up into FN1, never into HA, so HA may fall to ground
 XMNC2 FN2 VCN FP2 VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16

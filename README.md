@@ -28,7 +28,34 @@ signoff/piadif.toml, signoff/piadif_core.toml and signoff/crossings.toml, at the
 corners with 30 fixed-seed mismatch samples at each corner for the trip rows. Delays are at
 ±200 mV, the others at ±100 mV, at the default bias code.
 
-{RESULTS}
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|---|
+| Bit errors, PRBS-7 at 400 Mb/s, CM 0.1 V to VDD − 0.1 V | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| Bit errors from enable, CM 0.9 V | 0 | 0 | | | | | met |
+| Propagation delay, CM 0.9 V (ns) | ≤ 1.5 | 1.260 | 1.381 | 1.410 | 1.123 | 1.281 | met |
+| Delay spread over CM and supply (ps) | ≤ 350 | 164 | 260 | 169 | 202 | 204 | met |
+| Pulse-width distortion, worse CM end (ps) | ≤ 150 | 14 | 40 | 39 | 50 | 22 | met |
+| Hysteresis over the trip common modes (mV) | 10 to 40 | 22.5 to 24.9 | 20.5 to 33.3 | 32.2 to 37.4 | 14.6 to 17.5 | 21.1 to 30.5 | met |
+| Worst trip point, largest of 30 samples (mV) | ≤ 45 | 31.8 | 35.4 | 40.4 | 25.3 | 28.3 | met |
+| Least hysteresis of any of 30 samples (mV, own row) | ≥ 5 | 14.6 | 10.9 | 23.6 | 6.4 | 13.4 | met |
+| Supply current, PRBS-7, worst CM (mA) | ≤ 1.4 | 1.072 | | | | | met |
+| Model delay against the transistors (%) | ≤ 15 | | | | | | not built |
+| Bit errors at 600 Mb/s, CM ends (stretch) | 0 | 0 | | | | | met |
+| Tail sum, least over largest over CM (own row) | ≥ 0.8 | 0.871 | 0.692 | 0.883 | 0.865 | 0.910 | missed at ss_cold |
+| Core hysteresis, piadif_core alone (mV) | ≥ 10 | 22.6 | 20.7 | 32.2 | 14.7 | 21.0 | met |
+
+The planted faults are all caught in the same run: the tracking sources at 1:1 take hysteresis_min
+to 0 mV (no trip point at the top common mode), the missing standing current takes the
+pulse-width distortion to 179 ps at ss_cold, and the PMOS finger on the wrong drain fails LVS.
+The core alone is 31.7 µm by 97.6 µm (3096 µm²), clean in DRC, and matches its schematic. In
+signoff/crossings.toml the hysteresis holds at the three crossings where the first circuit came
+close to 10 mV or missed it (least 12.8 mV, at ff, −40 °C, 1.6 V), and the tail sum misses at
+sf and fs at −40 °C (0.786 and 0.790).
+
+The 30 locked seeds flatter the least hysteresis at ff_cold: in a run of 300 samples there, outside
+CI, 10 parts keep less than 5 mV of hysteresis at some common mode, nearly all at the top one, and
+65 less than 10 mV. The worst trip point stays under 45 mV in all of 300 samples at ss_hot and at
+ff_cold (largest 41.7 mV). Matching and hysteresis in `doc/` has the records.
 
 The macro has no feedback amplifier and no self-biased block. IREF feeds the bias, and the replica
 stacks that set the cascode levels and the switch reference are open loop, so no stability or
@@ -113,7 +140,8 @@ The CPU times were measured on the first circuit's schematic as the user time of
 machine, and include about 2 s of signoff's own work a run; the last two rows were measured the
 same way later. They were not measured again on the drawn core. The trip bench runs 30 mismatch
 samples at each of five corners in sign-off, and each planted fault reruns its row at every
-corner. {CITIME}
+corner. The whole CI run in a fresh clone, with the tests, the layout and the three
+configurations with their faults, took 11.6 minutes of wall time and 78 CPU minutes.
 
 The headroom and noise benches read devices of the core by name, which the extracted netlist
 renumbers, so they run with `--schematic` and no row holds them; sign-off lists them as not run.
