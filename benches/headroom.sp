@@ -61,11 +61,7 @@ let volts = 0
 
 * Termination scaling, once, as the poly termination has no voltage coefficient
 save v(inp) v(inn) v(srcp)
-op
-let rterm = (v(inp) - v(inn)) / ((v(srcp) - v(inp)) / 50)
-let kdrv = (rterm + 100) / rterm
-alterparam kdrv = $&kdrv
-reset
+.include termination.inc
 
 * Common-mode grid in mV
 let top = floor(supply * 1000 - 100 + 0.5)
