@@ -132,16 +132,17 @@ early.
 | spread | single edges over the grid at 1.6, 1.8 and 1.98 V | 29 s |
 | trip | slow ramps up and down at six common modes, one sample | 8.5 s a sample |
 | tails | DC sweep of the two pairs' currents over common mode | 20 s |
-| headroom | VDS − VDSAT of every saturated device over the grid, ±100 mV, schematic only | 11 s |
-| noise | input-referred noise of the front end with the latch opened, schematic only | 3 s |
+| headroom | VDS − VDSAT of every saturated device over the grid, ±100 mV, schematic only | 9.6 s |
+| noise | input-referred noise of the front end with the latch opened, schematic only | 2.3 s |
 
-The CPU times were measured on the first circuit's schematic as the user time of `signoff sim
-... --corner tt` for each bench, with several benches running side by side on the project's 8-core
-machine, and include about 2 s of signoff's own work a run; the last two rows were measured the
-same way later. They were not measured again on the drawn core. The trip bench runs 30 mismatch
-samples at each of five corners in sign-off, and each planted fault reruns its row at every
-corner. The whole CI run in a fresh clone, with the tests, the layout and the three
-configurations with their faults, took 11.6 minutes of wall time and 78 CPU minutes.
+The CPU times of the first eight rows were measured on the first circuit's schematic, as the user
+time of `signoff sim ... --corner tt` for each bench with several benches running side by side on
+the project's 8-core machine, and include about 2 s of signoff's own work a run. They were not
+measured again on the drawn core. The last two rows were measured on the final cells, with no other
+bench running. The trip bench runs 30 mismatch samples at each of five corners in sign-off, and
+each planted fault reruns its row at every corner. The whole CI run in a fresh clone, with the
+tests, the layout and the three configurations with their faults, took 11.6 minutes of wall time
+and 78 CPU minutes.
 
 The headroom and noise benches read devices of the core by name, which the extracted netlist
 renumbers, so they run with `--schematic` and no row holds them; sign-off lists them as not run.
