@@ -8,7 +8,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGIC ?= magic
 GDS := build/gds/piadif_core.gds
 
-.PHONY: all patterns tools test signoff layout picture function $(BENCHES) ss-cold headroom noise mismatch crossings
+.PHONY: all patterns tools test model model-parameters signoff layout picture function $(BENCHES) ss-cold headroom noise mismatch crossings
 
 all: patterns test
 
@@ -18,8 +18,29 @@ patterns:
 tools:
 	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check pytest
 
-test: tools patterns
+test: tools patterns model
 	$(PYTHON) -m pytest -q tests
+
+# The model's testbench at each corner's parameters; vvp exits 0 on a failed check, so the
+# last line of its log decides
+MODEL_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+
+model:
+	@mkdir -p build/model
+	@for corner in $(MODEL_CORNERS); do \
+		iverilog -g2012 -Wall -o build/model/piadif_tb_$$corner.vvp model/corners/piadif_$$corner.svh \
+			model/piadif.sv model/piadif_tb.sv || exit 1; \
+		vvp -n build/model/piadif_tb_$$corner.vvp > build/model/piadif_tb_$$corner.log || exit 1; \
+		grep -q '^PASS$$' build/model/piadif_tb_$$corner.log || { cat build/model/piadif_tb_$$corner.log; exit 1; }; \
+		echo "model testbench at $$corner: PASS"; \
+	done
+
+# The parameter files in model/corners, from the model bench at each corner
+model-parameters: patterns layout
+	for corner in $(MODEL_CORNERS); do \
+		signoff sim $(CONFIG) model --corner $$corner || exit 1; \
+		cp build/signoff/piadif.sim.model/spec/model/$$corner/piadif_$$corner.svh model/corners/ || exit 1; \
+	done
 
 # The drawn input core; a Magic error leaves no GDS behind, so it fails here
 layout:
