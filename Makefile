@@ -41,6 +41,7 @@ model-parameters: patterns layout
 		signoff sim $(CONFIG) model --corner $$corner || exit 1; \
 		cp build/signoff/piadif.sim.model/spec/model/$$corner/piadif_$$corner.svh model/corners/ || exit 1; \
 	done
+	$(PYTHON) scripts/model_table.py model/corners doc/model_parameters.rst
 
 # The drawn input core; a Magic error leaves no GDS behind, so it fails here
 layout:

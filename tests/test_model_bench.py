@@ -1,4 +1,4 @@
-"""Checks of the model bench's parsing and fit with known answers."""
+"""Checks of the model bench's parsing and fit, and of the parameter table, with known answers."""
 
 import sys
 from pathlib import Path
@@ -117,3 +117,23 @@ def test_a_missing_model_edge_fails():
 def test_model_lines_are_read():
     delays = model_bench.parse_model("model 0.900 0.100 -1 1.502400\nPASS\n")
     assert delays == {(0.9, 0.1, -1): 1.5024}
+
+
+# Parameter table
+
+import model_table  # noqa: E402
+
+
+def test_parameter_files_are_read_and_tabled():
+    values = {f"{stem}_{point}": 0.001 for stem, _, _ in model_table.ROWS for point in ("LOW", "MID", "HIGH")}
+    values["T0_RISE_MID"] = 1.25
+    text = model_bench.parameter_file(values, "tt", 100)
+    parameters = model_table.read_parameters(text)
+    assert parameters["T0_RISE_MID"] == 1.25
+    assert "1.250" in model_table.table({"tt": parameters})
+
+
+@pytest.mark.parametrize("text", ["", "`define PIADIF_PARAMETERS .CM_LOW(0.1)"])
+def test_a_short_parameter_file_fails(text):
+    with pytest.raises(ValueError):
+        model_table.read_parameters(text)

@@ -1,0 +1,298 @@
+Piadif LVDS receiver
+====================
+
+Piadif is an LVDS receiver hard macro for SKY130. It takes a differential input of ±100 mV or more
+at 400 Mb/s, at any common mode from 0.1 V to VDD − 0.1 V, and gives a CMOS output that drives
+one sky130_fd_sc_hd flip-flop. It works from 1.6 V to 1.98 V and from −40 °C to 125 °C, takes
+about 1.1 mA at 1.8 V, and has about 20 mV of hysteresis, so a slow or idle input does not
+chatter.
+
+An NMOS and a PMOS input pair work side by side, so one of them always has headroom. A tail
+switch hands the tail current to the NMOS pair as the common mode rises. Both pairs are folded
+into two latch nodes, HA and HB, where a diode and cross-coupled load gives the hysteresis. The
+fold sources carry a copy of the switched NMOS tail, so the standing current in the latch, and with
+it the hysteresis, stays flat over common mode. An output mirror and a gate make the CMOS output.
+A 100 Ω centre-tapped poly termination and a cascoded bias mirror with a 2-bit code complete the
+macro.
+
+.. code-block:: text
+
+    INP ─┬───────────┬──────────────┐
+     piadif_term   NMOS pair     PMOS pair                 piadif_core (drawn)
+    CT ──┤           │ FN1/FN2      │ FP1/FP2
+    INN ─┴───────────┴──────────────┴─► piadif_fold ─► HA/HB ─► piadif_out ─► OUT
+                                        (tails, switch,   (hysteresis
+                                         folds, cascodes)  load in core)
+    IREF, EN, BIAS[1:0] ─► piadif_bias ─► bias lines to every block
+
+The input core (both pairs, their source resistors and the latch load) is drawn and extracted.
+The termination, bias, fold and output blocks are schematics, simulated with junction areas and
+estimated wire loads between the blocks. They are not drawn yet, so the macro has no complete
+layout or abstract view.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Pin
+     - Direction
+     - Description
+   * - INP, INN
+     - input
+     - LVDS lane, terminated on die by 100 Ω between the pins
+   * - CT
+     - analog
+     - termination centre tap; leave it open, or decouple it to VSS off the macro
+   * - OUT
+     - output
+     - received data, high when INP is above INN; drives one sky130_fd_sc_hd D input and about
+       30 µm of wire
+   * - EN
+     - input
+     - 1 receives, 0 turns every bias line off and holds OUT low
+   * - BIAS1, BIAS0
+     - input
+     - bias code, 0 to 3; the default is code 2 (BIAS1 = 1, BIAS0 = 0)
+   * - IREF
+     - input
+     - 20 µA reference current into the pin
+   * - VDD, VSS
+     - supply
+     - 1.6 V to 1.98 V
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+   * - Supply VDD
+     - 1.6 V to 1.98 V
+   * - Junction temperature
+     - −40 °C to 125 °C
+   * - Input common mode
+     - 0.1 V to VDD − 0.1 V
+   * - Differential input at the pins
+     - ±100 mV or more
+   * - Data rate
+     - 400 Mb/s (600 Mb/s is met at tt, see below)
+   * - Reference current IREF
+     - 20 µA, sunk by the macro whether EN is high or low
+   * - Source impedance of the driver
+     - 50 Ω each side (the benches' source)
+
+Connecting the macro
+--------------------
+
+**IREF.** The bias mirror sinks IREF through a self-cascoded NMOS diode. The pin sits 0.89 V
+above VSS at tt, 0.91 V at ss_cold and 0.87 V at ff_hot (an operating point of the receiver with
+20 µA in, EN high and CM 0.9 V, from a short deck run by hand on the model bench's netlists of
+those corners; the deck was not kept), so the reference must be a current source into the pin that keeps
+its output within about 0.7 V of VDD at 1.6 V, for example a PMOS mirror from a band-gap current.
+Every bias current in the macro scales with IREF. The macro draws IREF even when EN is low, so a
+chip that needs the full power-down must switch the reference off too.
+
+**CT.** The termination is two 50 Ω poly halves from INP and INN to CT. The pin can be left open.
+A capacitor from CT to VSS off the macro shunts common-mode noise. CT must not be tied to a
+supply, because that forces the input's common mode.
+
+**EN.** EN is a 1.8 V CMOS input. With EN low every bias line is clamped off, OUT is held low, and
+the macro draws under a microamp from VDD (IREF apart). After EN rises, OUT stays low until the
+bias lines have settled and then follows the input; see Enable and disable below for the time.
+
+**Bias code.** BIAS1 and BIAS0 set the bias current to 0.50, 0.75, 1.00 or 1.25 of nominal for
+codes 0 to 3. Code 2 is the default, and every figure of this datasheet is at code 2 unless a table
+says otherwise. The bias-code table below gives the delay and supply current of each code and the
+corners at which each holds 400 Mb/s.
+
+Results
+-------
+
+Sources and runs
+~~~~~~~~~~~~~~~~
+
+Every figure names where it comes from:
+
+- **extracted**: the drawn and extracted core in the receiver, with the other four blocks on their
+  schematics. This is how every row of the sign-off is judged.
+- **schematic**: every block on its schematic, core included (`--schematic`).
+- **model**: the real-number model of the Behavioural model section.
+
+The results table comes from one whole run of the project's CI, `.ci/run` in a fresh clone, which
+runs `make test` and then `signoff run` on signoff/piadif.toml, signoff/piadif_core.toml and
+signoff/crossings.toml at the five corners below. The trip rows use 30 fixed-seed mismatch
+samples at each corner. Delays are at ±200 mV, the other rows at ±100 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDD
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - typical
+     - 1.8 V
+     - 27 °C
+     - typical
+   * - ss_cold
+     - slow
+     - 1.6 V
+     - −40 °C
+     - high
+   * - ss_hot
+     - slow
+     - 1.6 V
+     - 125 °C
+     - high
+   * - ff_cold
+     - fast
+     - 1.98 V
+     - −40 °C
+     - low
+   * - ff_hot
+     - fast
+     - 1.98 V
+     - 125 °C
+     - low
+
+RESULTS_TABLE
+
+Crossings
+~~~~~~~~~
+
+CROSSINGS
+
+Mismatch
+~~~~~~~~
+
+MISMATCH
+
+Enable and disable
+~~~~~~~~~~~~~~~~~~
+
+ENABLE
+
+Bias codes
+~~~~~~~~~~
+
+CODES
+
+Curves
+------
+
+CURVES
+
+Behavioural model
+-----------------
+
+model/piadif.sv is a real-number SystemVerilog model of the macro for chip simulations. INP and
+INN are ``real`` ports in volts, and EN, BIAS1, BIAS0 and OUT are logic. The model has no supply,
+IREF or CT pins.
+
+Equations
+~~~~~~~~~
+
+With :math:`v = V_{INP} - V_{INN}` and :math:`v_{cm} = (V_{INP} + V_{INN})/2`, the trip points are
+
+.. math::
+
+   V_{+} = V_{os}(v_{cm}) + V_{hys}(v_{cm})/2, \qquad V_{-} = V_{os}(v_{cm}) - V_{hys}(v_{cm})/2
+
+OUT rises when :math:`v` passes :math:`V_{+}` and falls when it passes :math:`V_{-}`, after a delay
+that depends on the overdrive, how far the input has gone past the trip point:
+
+.. math::
+
+   t_{rise} = t_{0,r}(v_{cm}) + \frac{k_r(v_{cm})}{v - V_{+}}, \qquad
+   t_{fall} = t_{0,f}(v_{cm}) + \frac{k_f(v_{cm})}{V_{-} - v}
+
+The delay counts from the moment the input crossed the trip point, and the overdrive is read
+again at every change of the input, so an input that is still ramping when it crosses gets the
+delay of the level it reaches. If the input goes back over the trip point before the delay has
+passed, OUT does not switch. The overdrive is floored at 0.1 mV. Each of the seven figures
+:math:`V_{os}, V_{hys}, t_{0,r}, k_r, t_{0,f}, k_f` is given at three common modes, 0.1 V, 0.9 V
+and VDD − 0.1 V, and interpolated linearly between them, and held flat beyond the ends.
+
+OUT is low while EN is low. It is unknown (``x``) for the enable time after EN rises, at any bias
+code other than the one that the parameters were fitted at, and when the common mode lies more than
+10 mV outside the fitted range.
+
+Fit
+~~~
+
+The model bench (``model`` in signoff/piadif.toml, scripts/model_bench.py) runs at the corner that
+signoff gives it, on the same netlist as every other bench. It times single edges of the
+transistors at ±50 mV and ±200 mV at the three common modes (benches/model_edges.sp), and takes
+offset and hysteresis from the trip bench (benches/trip.sp) at the same corner. From the two
+amplitudes it solves :math:`t_0` and :math:`k` of each edge, after taking off the time that the
+bench's 250 ps input ramp needs from its zero crossing to the trip point. It then runs the model
+in Icarus (model/piadif_edges_tb.sv) with the same ramp at ±100 mV, an amplitude that the fit
+never used, and prints the largest difference from the transistors at the three common modes and
+both edges as delay_error_pct. The row model_delay holds it to 15 % at tt.
+
+MODEL_FIT
+
+Parameters
+~~~~~~~~~~
+
+`make model-parameters` runs the model bench at the five corners and copies each fitted parameter
+file into model/corners/, as piadif_CORNER.svh. Each file defines the macro PIADIF_PARAMETERS,
+the parameter list of the model at that corner. The files are generated, and are committed with
+their generator.
+
+.. include:: model_parameters.rst
+
+The enable time in the files is the datasheet's limit for the enable time, not a fit.
+
+Use in a chip simulation
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Compile the corner's parameter file ahead of the model and the design, and instantiate the model
+with the macro:
+
+.. code-block:: systemverilog
+
+    piadif #(`PIADIF_PARAMETERS) u_lvds_rx (
+      .INP(rx_p), .INN(rx_n), .EN(rx_enable), .BIAS1(1'b1), .BIAS0(1'b0), .OUT(rx_data)
+    );
+
+.. code-block:: text
+
+    iverilog -g2012 model/corners/piadif_tt.svh model/piadif.sv chip.sv
+
+The driver's model must give INP and INN in volts at the pins, after the termination. Without the
+macro, every parameter has a default that is close to tt.
+
+The model leaves out the supply and temperature within a corner (one file a corner), noise and
+jitter, the input current and the termination, the dependence on IREF, mismatch (the fit has
+none, so its offset is the systematic one, a few microvolts), and the pulse-width distortion that
+comes from the output stage beyond the difference of the two edges' delays.
+
+Testbench
+~~~~~~~~~
+
+model/piadif_tb.sv drives the model in Icarus at each corner's parameters (`make model`, which
+`make test` runs). It checks that OUT stays low while EN is low and is unknown until the enable
+time has passed, that OUT holds just short of each trip point and switches just past it at four
+common modes, that step and ramped edges at ±100 mV take the delays of the equations to within
+1 ps, that another bias code or a common mode out of range makes OUT unknown, and that OUT is never
+unknown while the model is enabled and settled. It then sends 32767 bits of PRBS-15 at 400 Mb/s,
+±100 mV, with 250 ps ramps, at each of the three fitted common modes, samples OUT at each bit
+centre after the delay and counts the errors. MODEL_TB
+
+Layout
+------
+
+LAYOUT
+
+Open items
+----------
+
+OPEN_ITEMS
