@@ -7,6 +7,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 import model_bench  # noqa: E402
+import model_table  # noqa: E402
 from model_bench import BenchError  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -120,8 +121,6 @@ def test_model_lines_are_read():
 
 
 # Parameter table
-
-import model_table  # noqa: E402
 
 
 def test_parameter_files_are_read_and_tabled():
