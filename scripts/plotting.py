@@ -1,0 +1,20 @@
+"""Matplotlib set-up and PNG output shared by the plotting scripts."""
+
+import io
+
+
+def pyplot():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    return plt
+
+
+def save(figure, png):
+    """Writes the figure as a 64-colour PNG, which keeps a 640 by 400 plot near 20 kB."""
+    from PIL import Image
+
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png", dpi=100)
+    buffer.seek(0)
+    Image.open(buffer).convert("RGB").quantize(64).save(png, optimize=True)
