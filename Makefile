@@ -8,7 +8,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGIC ?= magic
 GDS := build/gds/piadif_core.gds
 
-.PHONY: all patterns tools test signoff layout picture function $(BENCHES) ss-cold headroom noise mismatch crossings
+.PHONY: all patterns tools plot-tools test signoff layout picture plots function $(BENCHES) ss-cold headroom noise mismatch crossings
 
 all: patterns test
 
@@ -17,6 +17,9 @@ patterns:
 
 tools:
 	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check pytest
+
+plot-tools:
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
 
 test: tools patterns
 	$(PYTHON) -m pytest -q tests
@@ -53,8 +56,8 @@ headroom noise: patterns layout
 	for corner in $(RECORD_CORNERS); do signoff sim $(CONFIG) $@ --corner $$corner --schematic; done
 
 mismatch: patterns layout
-	signoff sim $(CONFIG) trip --corner ss_hot --samples 300
-	signoff sim $(CONFIG) trip --corner ff_cold --samples 300
+	signoff sim $(CONFIG) trip --corner ss_hot --samples 300 -j 2 --out build/mc300_ss_hot
+	signoff sim $(CONFIG) trip --corner ff_cold --samples 300 -j 2 --out build/mc300_ff_cold
 
 crossings: patterns layout
 	for corner in $(CROSSINGS); do \
@@ -62,3 +65,20 @@ crossings: patterns layout
 			signoff sim signoff/sweeps/crossings.toml $$bench --corner $$corner; \
 		done; \
 	done
+
+# Datasheet plots in doc/, each from its own run in build/plots. The trip plot adds the runs of
+# `make mismatch` when they are there, and refuses them if they simulated other cells. A run that
+# misses a row still gives its curve, so the sims may fail here, and the scripts judge their logs.
+PLOTS := build/plots
+SPREAD_CORNERS := tt ss_cold ff_hot
+
+plots: patterns layout plot-tools
+	-for corner in $(SPREAD_CORNERS); do \
+		signoff sim $(CONFIG) spread --corner $$corner --out $(PLOTS)/spread_$$corner; \
+	done
+	-signoff sim $(CONFIG) trip --corner tt --samples 300 -j 2 --out $(PLOTS)/trip_tt
+	-signoff sim $(CONFIG) waveform --corner tt --out $(PLOTS)/waveform_tt
+	$(PYTHON) scripts/plot_delay.py doc/piadif_delay.png $(SPREAD_CORNERS:%=$(PLOTS)/spread_%)
+	$(PYTHON) scripts/plot_trip.py doc/piadif_trip.png $(PLOTS)/trip_tt $(wildcard build/mc300_ss_hot build/mc300_ff_cold) \
+		--table $(PLOTS)/trip_table.txt
+	$(PYTHON) scripts/plot_waveform.py doc/piadif_waveform.png $(PLOTS)/waveform_tt
