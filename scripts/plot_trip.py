@@ -1,4 +1,4 @@
-"""Draws hysteresis and offset against common mode over mismatch samples, mean and +-3 sigma, one colour a corner.
+"""Draws hysteresis and offset against common mode over mismatch samples, one column of panels per corner.
 
 Usage: python3 scripts/plot_trip.py OUT.png RUN [RUN ...] [--table FILE], where each RUN is the --out
 folder of a signoff sim of the trip bench with --samples at one corner. It also prints the mean,
@@ -7,6 +7,7 @@ sigma, least and largest offset, hysteresis and worst trip point of each corner.
 
 import argparse
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -16,24 +17,24 @@ from plotting import pyplot, save  # noqa: E402
 COLOURS = ["tab:blue", "tab:red", "tab:green", "tab:purple", "tab:orange"]
 
 
+@dataclass
 class Corner:
-    def __init__(self, run, name, origin, cells, seeds, modes, hyst, offset, least, worst, missing):
-        self.run = run
-        self.name = name
-        self.origin = origin
-        self.cells = cells
-        self.seeds = seeds
-        self.modes = modes
-        self.hyst = hyst
-        self.offset = offset
-        self.least = least
-        self.worst = worst
-        self.missing = missing
+    run: Path
+    name: str
+    origin: str
+    cells: str
+    seeds: list
+    modes: list
+    hyst: dict
+    offset: dict
+    least: list
+    worst: list
+    missing: list
 
 
 def load(run):
     """Every sample of one trip run, gathered by common mode."""
-    nominal, samples = split_samples(bench_folders(run, "trip"))
+    _, samples = split_samples(bench_folders(run, "trip"))
     if len(samples) != 1:
         raise RunError(f"{run}: expected the samples of one corner, found {sorted(samples) or 'none'}")
     name, folders = next(iter(samples.items()))
@@ -107,30 +108,29 @@ def per_mode(corners):
 def draw(corners, png):
     plt = pyplot()
 
-    figure, (left, right) = plt.subplots(1, 2, figsize=(6.4, 4.0), dpi=100)
-    for colour, corner in zip(COLOURS, corners):
-        for axis, values in ((left, corner.hyst), (right, corner.offset)):
+    figure, axes = plt.subplots(2, len(corners), figsize=(6.4, 4.0), dpi=100, sharex="col", sharey="row",
+                                squeeze=False)
+    for column, (colour, corner) in enumerate(zip(COLOURS, corners)):
+        top, bottom = axes[0][column], axes[1][column]
+        for axis, values in ((top, corner.hyst), (bottom, corner.offset)):
             stats = [summary(values[cm]) for cm in corner.modes]
-            mean = [stat[0] for stat in stats]
             low = [stat[0] - 3 * stat[1] for stat in stats]
             high = [stat[0] + 3 * stat[1] for stat in stats]
-            axis.fill_between(corner.modes, low, high, color=colour, alpha=0.18, linewidth=0)
-            axis.plot(corner.modes, [stat[2] for stat in stats], ":", color=colour, linewidth=0.8)
-            axis.plot(corner.modes, [stat[3] for stat in stats], ":", color=colour, linewidth=0.8)
-            axis.plot(corner.modes, mean, "-o", color=colour, markersize=3, linewidth=1.2,
-                      label=f"{corner.name}, {len(corner.seeds)} samples")
-    left.set_ylabel("Hysteresis (mV)", fontsize=8)
-    right.set_ylabel("Offset (mV)", fontsize=8)
-    right.axhline(0, color="black", linewidth=0.5)
-    for axis in (left, right):
-        axis.set_xlabel("Input common mode (V)", fontsize=8)
-        axis.tick_params(labelsize=7)
-        axis.grid(True, linewidth=0.4, alpha=0.5)
-    left.set_ylim(bottom=0)
-    left.legend(fontsize=6, loc="lower left")
+            axis.fill_between(corner.modes, low, high, color=colour, alpha=0.25, linewidth=0)
+            axis.plot(corner.modes, [stat[2] for stat in stats], ":", color=colour, linewidth=0.9)
+            axis.plot(corner.modes, [stat[3] for stat in stats], ":", color=colour, linewidth=0.9)
+            axis.plot(corner.modes, [stat[0] for stat in stats], "-o", color=colour, markersize=2.5, linewidth=1.2)
+            axis.tick_params(labelsize=7)
+            axis.grid(True, linewidth=0.4, alpha=0.5)
+        top.set_title(f"{corner.name}, {len(corner.seeds)} samples", fontsize=8)
+        bottom.axhline(0, color="black", linewidth=0.5)
+        bottom.set_xlabel("Input common mode (V)", fontsize=8)
+    axes[0][0].set_ylabel("Hysteresis (mV)", fontsize=8)
+    axes[1][0].set_ylabel("Offset (mV)", fontsize=8)
+    axes[0][0].set_ylim(bottom=0)
 
     origins = " and ".join(sorted({corner.origin for corner in corners}))
-    figure.suptitle(f"Trip bench, mean, \u00b13 sigma (band) and least/largest (dotted), {origins}", fontsize=8)
+    figure.suptitle(f"Trip bench: mean, \u00b13 sigma (band), least and largest (dotted), {origins}", fontsize=8)
     figure.tight_layout()
     save(figure, png)
     plt.close(figure)
