@@ -101,6 +101,7 @@ its results in `doc/`:
 | `make headroom` | the saturation margin of every device at the five corners, schematic | Headroom |
 | `make noise` | the input-referred noise of the opened front end at the five corners, schematic | Matching and hysteresis |
 | `make ss-cold` | spread and prbs at ss_cold | README, below |
+| `make plots` | spread at tt, ss_cold and ff_hot, trip with 300 samples at tt, waveform at tt | Datasheet plots, below |
 
 ## Benches
 
@@ -134,12 +135,13 @@ early.
 | tails | DC sweep of the two pairs' currents over common mode | 20 s |
 | headroom | VDS − VDSAT of every saturated device over the grid, ±100 mV, schematic only | 9.6 s |
 | noise | input-referred noise of the front end with the latch opened, schematic only | 2.3 s |
+| waveform | PRBS-7 at CM 0.9 V, written to waveform.txt for the plot | 32 s |
 
 The CPU times of the first eight rows were measured on the first circuit's schematic, as the user
 time of `signoff sim ... --corner tt` for each bench with several benches running side by side on
 the project's 8-core machine, and include about 2 s of signoff's own work a run. They were not
-measured again on the drawn core. The last two rows were measured on the final cells, with no other
-bench running. The trip bench runs 30 mismatch samples at each of five corners in sign-off, and
+measured again on the drawn core. The headroom and noise rows were measured on the final cells, with
+no other bench running, and the waveform row on the drawn core with other benches running. The trip bench runs 30 mismatch samples at each of five corners in sign-off, and
 each planted fault reruns its row at every corner. The whole CI run in a fresh clone, with the
 tests, the layout and the three configurations with their faults, took 11.6 minutes of wall time
 and 78 CPU minutes.
@@ -150,6 +152,58 @@ The trip bench holds the input for 40 ns after each move of the common mode befo
 because a step of a volt in 20 ns kicks the fold nodes and can flip the latch.
 
 
+
+## Datasheet plots
+
+`make plots` runs the benches below, each into its own folder under `build/plots`, and draws one
+plot from the logs of each with `scripts/plot_delay.py`, `scripts/plot_trip.py` and
+`scripts/plot_waveform.py`. A script that finds a log missing, cut short or at odds with the
+bench's own figures stops with a message and leaves the old plot in place. The trip plot also takes
+the runs of `make mismatch` (`build/mc300_ss_hot`, `build/mc300_ff_cold`) when they exist, and
+refuses them when they simulated other cells than the tt run. The target takes about 40 CPU
+minutes, nearly all of it in the 300 trip samples, and matplotlib is installed by `make plot-tools`.
+Every plot below comes from the drawn and extracted core with the other blocks on their
+schematics.
+
+![Delay against common mode](doc/piadif_delay.png)
+
+Propagation delay of single ±200 mV edges against input common mode at 1.6, 1.8 and 1.98 V, for
+rising (solid) and falling (dashed) input edges, from the spread bench
+(`signoff sim signoff/piadif.toml spread --corner C` at tt, ss_cold and ff_hot). The delay runs
+from 1.154 ns to 1.318 ns at tt (164 ps of spread), 1.132 ns to 1.392 ns at ss_cold (260 ps) and
+1.157 ns to 1.361 ns at ff_hot (204 ps).
+
+![Hysteresis and offset against common mode](doc/piadif_trip.png)
+
+Hysteresis and offset at the six trip common modes over 300 fixed-seed mismatch samples, with the
+mean, a band of ±3 sigma and the least and largest sample. The tt panel comes from
+`signoff sim signoff/piadif.toml trip --corner tt --samples 300`, the ss_hot and ff_cold panels
+from the 300-sample runs of `make mismatch` recorded in Matching and hysteresis, which simulated
+the same cells. The script also prints these figures (mV, offset
+and hysteresis over all six common modes of every sample):
+
+| Corner | Figure | Mean | Sigma | Least | Largest |
+|---|---|---|---|---|---|
+| tt | offset | 0.15 | 4.97 | −18.92 | 17.17 |
+| tt | hysteresis | 24.22 | 5.51 | 5.73 | 42.68 |
+| tt | worst trip point of a sample | 18.31 | 4.94 | 7.54 | 33.43 |
+| ss_hot | offset | 0.16 | 5.24 | −20.24 | 19.11 |
+| ss_hot | hysteresis | 34.16 | 5.84 | 15.91 | 55.96 |
+| ss_hot | worst trip point of a sample | 24.77 | 5.42 | 13.20 | 41.67 |
+| ff_cold | offset | 0.17 | 4.94 | −18.22 | 16.04 |
+| ff_cold | hysteresis | 17.00 | 5.30 | 0.38 | 32.24 |
+| ff_cold | worst trip point of a sample | 13.88 | 4.56 | 4.12 | 27.41 |
+
+At tt the offset sigma is 4.3 mV to 4.6 mV up to CM 0.9 V and 6.9 mV at the top common mode. Two
+of the 300 tt samples keep less than 10 mV of hysteresis at some common mode, the least 5.73 mV
+(sample 276, at the top), and none is under 5 mV.
+
+![Received waveform](doc/piadif_waveform.png)
+
+INP − INN and OUT for bits 37 to 66 of the PRBS-7 cycle at 400 Mb/s, ±100 mV at the pins and
+CM 0.9 V, at tt, from the waveform bench (`signoff sim signoff/piadif.toml waveform --corner tt`).
+The same run counts no bit errors in the 127 bits. The deck writes the two signals with `wrdata`
+into `waveform.txt` in its run folder, which stays out of git.
 
 ## Slow and cold
 
