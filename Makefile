@@ -77,9 +77,13 @@ CROSSINGS := sf_cold fs_cold sf_hot fs_hot ss_cold_1v98 ff_hot_1v6 ff_cold_1v6 s
 headroom noise: patterns layout
 	for corner in $(RECORD_CORNERS); do signoff sim $(CONFIG) $@ --corner $$corner --schematic; done
 
+MISMATCH_CORNERS := tt ss_hot ff_cold
+JOBS ?= 2
+
 mismatch: patterns layout
-	signoff sim $(CONFIG) trip --corner ss_hot --samples 300 -j 2 --out build/mc300_ss_hot
-	signoff sim $(CONFIG) trip --corner ff_cold --samples 300 -j 2 --out build/mc300_ff_cold
+	-for corner in $(MISMATCH_CORNERS); do \
+		signoff sim $(CONFIG) trip --corner $$corner --samples 300 -j $(JOBS) --out build/mc300_$$corner; \
+	done
 
 crossings: patterns layout
 	for corner in $(CROSSINGS); do \
@@ -94,13 +98,12 @@ crossings: patterns layout
 PLOTS := build/plots
 SPREAD_CORNERS := tt ss_cold ff_hot
 
-plots: patterns layout plot-tools
+plots: patterns layout plot-tools mismatch
 	-for corner in $(SPREAD_CORNERS); do \
 		signoff sim $(CONFIG) spread --corner $$corner --out $(PLOTS)/spread_$$corner; \
 	done
-	-signoff sim $(CONFIG) trip --corner tt --samples 300 -j 2 --out $(PLOTS)/trip_tt
 	-signoff sim $(CONFIG) waveform --corner tt --out $(PLOTS)/waveform_tt
 	$(PYTHON) scripts/plot_delay.py doc/piadif_delay.png $(SPREAD_CORNERS:%=$(PLOTS)/spread_%)
-	$(PYTHON) scripts/plot_trip.py doc/piadif_trip.png $(PLOTS)/trip_tt $(wildcard build/mc300_ss_hot build/mc300_ff_cold) \
+	$(PYTHON) scripts/plot_trip.py doc/piadif_trip.png $(MISMATCH_CORNERS:%=build/mc300_%) \
 		--table $(PLOTS)/trip_table.txt
 	$(PYTHON) scripts/plot_waveform.py doc/piadif_waveform.png $(PLOTS)/waveform_tt
