@@ -2,13 +2,13 @@
 
 CONFIG := signoff/piadif.toml
 CORNER ?= tt
-BENCHES := function prbs fast pwd delay spread trip tails
+BENCHES := function prbs fast pwd delay spread trip tails enable
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGIC ?= magic
 GDS := build/gds/piadif_core.gds
 
-.PHONY: all patterns tools test signoff layout picture function $(BENCHES) ss-cold headroom noise mismatch crossings
+.PHONY: all patterns tools test signoff layout picture function $(BENCHES) ss-cold headroom noise mismatch crossings codes
 
 all: patterns test
 
@@ -62,3 +62,6 @@ crossings: patterns layout
 			signoff sim signoff/sweeps/crossings.toml $$bench --corner $$corner; \
 		done; \
 	done
+
+codes: patterns layout
+	for corner in tt ss_cold ss_hot; do signoff sim $(CONFIG) $@ --corner $$corner; done

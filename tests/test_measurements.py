@@ -86,3 +86,31 @@ def test_errors_fails_without_a_delay(ngspice):
 def test_figure_refuses_missing_or_garbled_output(output):
     with pytest.raises(AssertionError):
         figure(output, "errors")
+
+
+# Enable time
+
+def test_enable_runs_to_the_bit_after_the_last_wrong_one(ngspice):
+    # Held low until 60 ns, then bit 34 (a zero) and bit 40 (a one) inverted; EN crosses at 20.05 ns
+    # and bit 41 is centred at 103.75 ns.
+    output = ngspice("enable_known.sp")
+    assert figure(output, "tpd_ns") == pytest.approx(1.2, abs=0.003)
+    assert figure(output, "enable_ns") == pytest.approx(83.7, abs=0.01)
+
+
+def test_enable_counts_held_and_spurious_bits(ngspice):
+    output = ngspice("enable_known.sp")
+    assert figure(output, "held_bits") == 2
+    assert figure(output, "spurious_bits") == 1
+
+
+def test_enable_fails_when_the_last_bit_is_wrong(ngspice):
+    output = ngspice("enable_last_bit.sp")
+    assert figure(output, "enable_ns") == 999
+    assert figure(output, "spurious_bits") == 2
+
+
+def test_enable_fails_without_an_en_edge(ngspice):
+    output = ngspice("enable_no_edge.sp")
+    for name in ("enable_ns", "held_bits", "spurious_bits"):
+        assert figure(output, name) == 999
