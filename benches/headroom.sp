@@ -24,6 +24,7 @@ set pfets = ( $pfets xout.xmpob xout.xmpoa )
 *   xbias.xmncr, xmpcr          set the cascode levels, in triode by design
 *   xbias.xmb1, xmb2, xme0 to xme2, xmenp, xmenn  code and enable switches
 *   xbias.xmcf, xmcg, xmcp, xmcc, xmcn, xmck      enable clamps
+*   xbias.xmtc, xmts, xmtk, xmh1p, xmh1n, xmh2p, xmh2n  output hold, at its rails once settled
 *   xfold.xmct, xmcr, xmcs      enable clamps
 *   xout.xmoxc, xmi1p, xmi1n, xmgp1, xmgp2, xmgn1, xmgn2  clamp and output gates
 * Left out on one input sign only:

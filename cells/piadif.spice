@@ -2,10 +2,10 @@
 .subckt piadif INP INN CT OUT EN BIAS1 BIAS0 IREF VDD VSS
 
 xterm INP INN CT piadif_term
-xbias IREF EN BIAS0 BIAS1 VBP VBPF VBN VBNF VCP VCN ENB VDD VSS piadif_bias
+xbias IREF EN BIAS0 BIAS1 VBP VBPF VBN VBNF VCP VCN ENB HOLD VDD VSS piadif_bias
 xcore INP INN FN1 FN2 FP1 FP2 SN SP HA HB VSS VDD piadif_core
 xfold SP SN FN1 FN2 FP1 FP2 HA HB VBP VBPF VBN VBNF VCP VCN EN ENB VDD VSS piadif_fold
-xout HA HB VBN ENB OUT VDD VSS piadif_out
+xout HA HB VBN HOLD OUT VDD VSS piadif_out
 
 * Wire loads between blocks; the core's own wiring comes from its extraction
 CINP INP VSS 8f   $ 50 um from pad to both pairs
@@ -23,5 +23,6 @@ CHB HB VSS 8f
 CSP SP VSS 10f    $ 60 um, core to PMOS tail and switch
 CSN SN VSS 10f    $ 60 um, core to NMOS tail
 COUT OUT VSS 5f   $ 30 um to the flip-flop
+CHOLD HOLD VSS 10f $ 60 um, bias to the output gate
 
 .ends piadif
