@@ -232,10 +232,14 @@ extracted core in the receiver, with the other blocks on the schematic.
        count fails when the transient ended before its last sample.
      - prbs and tails on the drawn core; the project's tests of errors.inc
    * - R7
-     - No figure for the time from EN to good data or for the disabled current.
+     - No figure for the time from EN to good data or for the disabled current. On the drawn
+       core, OUT read up to 18 zeros as ones after EN rose, because EN rising kicks the switch
+       reference above VDD and the NMOS tail starves until it comes back.
      - missing figure
-     - Not built yet; it belongs with the datasheet.
-     - signoff/pending (enable bench)
+     - The enable bench, with the project's own rows enable_time (200 ns at most),
+       disabled_current (1 uA at most), disabled_output and enable_false_ones. An output hold in
+       piadif_bias keeps OUT low until the switch reference has come back.
+     - enable bench at every corner; Enable; failure notes on the false ones and the hold timer
    * - R8
      - delay and spread took the first crossing of VDD/2 in either direction.
      - measurement

@@ -24,3 +24,6 @@ were not kept either. The benches in benches/ measure the design as it is now.
    13-trip-common-mode-step
    14-latch-speed
    15-top-cm-hysteresis
+   16-enable-false-ones
+   17-hold-inverter-leakage
+   18-hold-timer-ratio

@@ -6,7 +6,8 @@ Piadif is an LVDS receiver hard macro for SKY130. It receives a ±100 mV differe
 switch hands the tail current to whichever pair has headroom. Both pairs are folded and summed at
 two latch nodes, where a diode and cross-coupled load gives about 23 mV of hysteresis at tt. An output
 mirror and a gate make the CMOS output. A 100 Ω centre-tapped poly termination and a cascoded bias
-mirror with a 2-bit bias code complete the macro.
+mirror with a 2-bit bias code complete the macro. After EN rises, a timer in the bias block
+holds OUT low until the tails have settled.
 
 ```
  INP ─┬───────────┬──────────────┐
@@ -52,6 +53,13 @@ signoff/crossings.toml the hysteresis holds at the three crossings where the fir
 close to 10 mV or missed it (least 12.8 mV, at ff, −40 °C, 1.6 V), and the tail sum misses at
 sf and fs at −40 °C (0.786 and 0.790).
 
+The four enable rows are newer than that CI run: enable_time (at most 200 ns from EN rising to
+the first bit from which every bit is right), disabled_current (at most 1 µA), and
+disabled_output and enable_false_ones (no bit read high while EN is low, and no zero read as a one
+after EN rises). Runs of the enable bench with `signoff sim` at the five corners, on the drawn
+core, gave 96.2 ns to 131.2 ns, 0.015 µA to 0.072 µA and no wrong bit. Enable in `doc/` has the
+table.
+
 The 30 locked seeds flatter the least hysteresis at ff_cold: in a run of 300 samples there, outside
 CI, 10 parts keep less than 5 mV of hysteresis at some common mode, nearly all at the top one, and
 65 less than 10 mV. The worst trip point stays under 45 mV in all of 300 samples at ss_hot and at
@@ -73,7 +81,7 @@ receiver meets every row of the specification at those corners all the same.
 | INP, INN | input | LVDS lane, terminated on die by 100 Ω |
 | CT | analog | termination centre tap, left open or decoupled off the macro |
 | OUT | output | received data, high when INP > INN, drives one sky130_fd_sc_hd D input |
-| EN | input | 1 receives; 0 turns every bias off and holds OUT low |
+| EN | input | 1 receives; 0 turns every bias off and holds OUT low. OUT stays low after EN rises until the bias has settled, at most 200 ns |
 | BIAS1, BIAS0 | input | bias current 0.50, 0.75, 1.00 or 1.25 of nominal for codes 0 to 3; the default is code 2 |
 | IREF | input | 20 µA into the pin, sunk whether EN is high or low |
 | VDD, VSS | supply | 1.6 V to 1.98 V |
@@ -101,6 +109,7 @@ its results in `doc/`:
 | `make headroom` | the saturation margin of every device at the five corners, schematic | Headroom |
 | `make noise` | the input-referred noise of the opened front end at the five corners, schematic | Matching and hysteresis |
 | `make ss-cold` | spread and prbs at ss_cold | README, below |
+| `make codes` | delay, bit errors and supply current at each bias code, at tt, ss_cold and ss_hot | Bias codes |
 
 ## Benches
 
@@ -109,8 +118,8 @@ share: the 50 Ω per side source with 150 ps edges (20% to 80%) and a sky130_fd_
 OUT. Every deck but tails scales its source by the termination that each corner gives, so that
 the amplitude is set at the pins, with `benches/termination.inc`. Errors are counted in
 the control block at each bit centre after the measured delay, by `benches/errors.inc`, which the
-function, prbs and fast decks include. The count is 127 when the delay cannot be measured or the
-transient ended before the last sample, for example on "timestep too small". The delay and spread
+function, prbs, fast and codes decks include. The count is 127 when the delay cannot be measured or the
+transient ended before the last sample, for example on "timestep too small". The delay, spread and codes
 decks time each edge with `benches/edge.inc`, which takes a rising input edge to OUT rising and a
 falling one to OUT falling, and fails the edge when OUT was not on the other side of VDD/2 until
 the input crossed. The standing current and the tail currents are read in piadif_fold, which stays
@@ -119,8 +128,8 @@ schematic when the core is drawn.
 The PRBS-7 tables are written by `scripts/prbs.py` into `tests/cases/`. They run ten bits of the
 next cycle past the last counted bit, because a filesource drops to 0 after its last point.
 `make test` checks the tables, and runs the measurement includes on small ngspice decks in
-`tests/cases/` with known delays, known bit errors, wrong-way outputs and a transient that stops
-early.
+`tests/cases/` with known delays, known bit errors, wrong-way outputs, a transient that stops
+early and a known enable time.
 
 | Bench | What it does | CPU time at tt |
 |---|---|---|
@@ -134,12 +143,15 @@ early.
 | tails | DC sweep of the two pairs' currents over common mode | 20 s |
 | headroom | VDS − VDSAT of every saturated device over the grid, ±100 mV, schematic only | 9.6 s |
 | noise | input-referred noise of the front end with the latch opened, schematic only | 2.3 s |
+| enable | EN rises under PRBS-7 and falls under a held one, at three common modes | 84 s |
+| codes | delay, PRBS-7 errors and supply current at each bias code, at the two common-mode ends | 206 s |
 
 The CPU times of the first eight rows were measured on the first circuit's schematic, as the user
 time of `signoff sim ... --corner tt` for each bench with several benches running side by side on
 the project's 8-core machine, and include about 2 s of signoff's own work a run. They were not
-measured again on the drawn core. The last two rows were measured on the final cells, with no other
-bench running. The trip bench runs 30 mismatch samples at each of five corners in sign-off, and
+measured again on the drawn core. The headroom and noise rows were measured on the final cells,
+with no other bench running, and the enable and codes rows on the drawn core with one other
+simulation running beside them. The trip bench runs 30 mismatch samples at each of five corners in sign-off, and
 each planted fault reruns its row at every corner. The whole CI run in a fresh clone, with the
 tests, the layout and the three configurations with their faults, took 11.6 minutes of wall time
 and 78 CPU minutes.
@@ -209,8 +221,9 @@ own netlist of the core comes first, so the extracted core is the one simulated.
 The documents in `doc/` explain the design. Design review keeps the findings on the plan, the
 second review and the review of the first circuit, each with its fix and the run that covers it.
 Matching and hysteresis holds the matching work and the mismatch records, Headroom the saturation
-margins, Crossings the crossing run, and Design failures a note for each failure met, with its
-cause and fix.
+margins, Crossings the crossing run, Enable the enable time, the output hold and the disabled
+current, Bias codes the delay and current at each code, and Design failures a note for each
+failure met, with its cause and fix.
 
 ## Status
 
@@ -218,4 +231,4 @@ Every block works at every locked corner with the core drawn and extracted. Thre
 planted: the tracking fold sources mirrored 1:1 instead of 4:1 (hysteresis_min), the output
 mirror's standing current left out (pwd), both patches of schematic blocks, and one finger of the
 PMOS pair on the other drain in the layout script (lvs). Not built yet: the real-number
-SystemVerilog model and its bench, and an enable bench for the time from EN to good data.
+SystemVerilog model and its bench.
