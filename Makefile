@@ -2,13 +2,13 @@
 
 CONFIG := signoff/piadif.toml
 CORNER ?= tt
-BENCHES := function prbs fast pwd delay spread trip tails
+BENCHES := function prbs fast pwd delay spread trip tails enable
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGIC ?= magic
 GDS := build/gds/piadif_core.gds
 
-.PHONY: all patterns tools plot-tools test model model-parameters signoff layout picture plots function $(BENCHES) ss-cold headroom noise mismatch crossings
+.PHONY: all patterns tools plot-tools test model model-parameters signoff layout picture plots function $(BENCHES) ss-cold headroom noise mismatch crossings codes
 
 all: patterns test
 
@@ -107,3 +107,6 @@ plots: patterns layout plot-tools mismatch
 	$(PYTHON) scripts/plot_trip.py doc/piadif_trip.png $(MISMATCH_CORNERS:%=build/mc300_%) \
 		--table $(PLOTS)/trip_table.txt
 	$(PYTHON) scripts/plot_waveform.py doc/piadif_waveform.png $(PLOTS)/waveform_tt
+
+codes: patterns layout
+	for corner in tt ss_cold ss_hot; do signoff sim $(CONFIG) $@ --corner $$corner; done
