@@ -56,4 +56,7 @@ The two misses are the tails at ss, -40 C and 1.6 V. The NMOS tail is in triode 
 where the switch reference leaves it about 0.1 V and hands its current to the NMOS pair. Both
 are the dead band behind the own row tail_sum, which is pending. A larger switch-reference drop
 (15 kOhm for 0.15 V) gave the PMOS tail 66 mV but cut the tail sum at ss_cold from 0.71 to 0.58,
-so it was not kept. The receiver still meets every row at that corner.
+so it was not kept. The third attempt at the tail sum (tails at L = 1 um and a PMOS pair of twice
+the width, see the failure note on the dead band) met it, yet left the NMOS tail at -25.9 mV at
+CM 0.5 V and the PMOS tail at 28.0 mV at CM 1.5 V at ss_cold (headroom bench, schematic). The
+receiver still meets every row at that corner.

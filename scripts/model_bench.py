@@ -29,7 +29,7 @@ set ngbehavior=hsa
 FLIP_FLOP = "sky130_fd_sc_hd__dfxtp_1"
 
 # The model's enable time is the datasheet's promise, not a fit
-ENABLE_NS = 100
+ENABLE_NS = 200
 
 
 class BenchError(Exception):
