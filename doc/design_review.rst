@@ -55,7 +55,7 @@ Findings on the plan
        common-mode term.
      - likely miss
      - Fit at +-50 mV and +-200 mV at each compared common mode, compare at +-100 mV.
-     - model bench (model_delay), not built yet
+     - model bench (model_delay)
    * - 6
      - The trip row by slow transients cost 5.3 CPU hours against the 4 that CI allows.
      - likely miss of the CI time
