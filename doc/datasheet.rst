@@ -177,17 +177,133 @@ MISMATCH
 Enable and disable
 ~~~~~~~~~~~~~~~~~~
 
-ENABLE
+With EN low every bias line is clamped off, OUT is low, and the macro draws 0.015 µA to 0.072 µA
+from VDD (IREF apart). When EN rises, the bias lines settle in about 50 ns, but the reference of the
+tail switch is kicked above VDD by the PMOS tail's start and takes up to about 95 ns to come back.
+Until then the receiver reads the wrong polarity. An output hold in piadif_bias, a copy of the
+current that restores that reference discharging 0.9 pF, keeps OUT low until the tails have
+settled, so OUT is low or right from EN rising on, and never reads a zero as a one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit (own row)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - EN rising to the first bit from which every bit is right (ns)
+     - 200
+     - ENABLE_TT
+   * - VDD current with EN low, 0.9 µs to 1 µs after EN falls (µA)
+     - 1
+     - DISABLED_TT
+   * - EN falling to OUT low (ns)
+     -
+     - 1.29
+     - 2.04
+     - 1.78
+     - 1.00
+     - 1.12
+
+Each figure is the worst of CM 0.1 V, 0.9 V and VDD − 0.1 V under PRBS-7 at 400 Mb/s, ±100 mV.
+The first two rows come from the CI run (enable bench, extracted core), the third from
+`signoff sim signoff/piadif.toml enable --corner C` on the same cells. The enable bench also
+holds that no bit reads high while EN is low and that no zero reads as a one after EN rises, at
+every corner, and it ran at four crossing corners outside CI with the same result (96.2 ns to
+131.2 ns). At bias code 0 the enable time is longer: a copy of the bench at code 0, run once and
+not kept, gave 223.7 ns at tt and 243.7 ns at ss_cold. Enable in `doc/` has the details.
 
 Bias codes
 ~~~~~~~~~~
 
-CODES
+BIAS1 and BIAS0 switch 10 µA units of the master bias line: two are always on, BIAS0 adds one and
+BIAS1 adds two. Every current of the macro scales with the code, the hysteresis, a current ratio,
+stays put, and the delay grows as the current falls. The table gives the worst delay of the four
+edges at ±100 mV at CM 0.1 V and VDD − 0.1 V, and the supply current at the worse common-mode end
+under PRBS-7 at 400 Mb/s, from `make codes` (`signoff sim signoff/piadif.toml codes --corner C`,
+extracted core). The ff corners were not run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code (BIAS1, BIAS0)
+     - Bias
+     - Delay tt (ns)
+     - Delay ss_cold (ns)
+     - Delay ss_hot (ns)
+     - Supply tt (mA)
+     - Supply ss_cold (mA)
+     - Supply ss_hot (mA)
+   * - 0 (0, 0)
+     - 0.50
+     - 2.504
+     - 2.853
+     - 2.981
+     - 0.541
+     - 0.469
+     - 0.546
+   * - 1 (0, 1)
+     - 0.75
+     - 1.849
+     - 2.081
+     - 2.205
+     - 0.793
+     - 0.695
+     - 0.805
+   * - 2 (1, 0), default
+     - 1.00
+     - 1.551
+     - 1.680
+     - 1.889
+     - 1.072
+     - 0.967
+     - 1.089
+   * - 3 (1, 1)
+     - 1.25
+     - 1.400
+     - 1.505
+     - 1.746
+     - 1.328
+     - 1.199
+     - 1.350
+
+We count a code as holding 400 Mb/s when its worst delay at ±100 mV stays under 2.0 ns, the bit
+less 0.5 ns for the delay spread and the flip-flop. Codes 2 and 3 hold 400 Mb/s at tt, ss_cold
+and ss_hot. Code 1 holds it at tt only, and code 0 at none of them. The same runs count no bit
+errors at any code, but they sample each bit after the delay that they measured, so a design at
+code 0 or 1 must place its sampling point by the longer delay, or run slower. Bias codes in `doc/`
+has each edge.
 
 Curves
 ------
 
-CURVES
+Each curve is drawn by a script in `scripts/` from the logs of a bench run, and `make plots` makes
+them all again. Every curve comes from the extracted core with the other blocks on their
+schematics.
+
+.. image:: piadif_delay.png
+
+Delay of single ±200 mV edges against input common mode at 1.6 V, 1.8 V and 1.98 V, rising
+(solid) and falling (dashed), from the spread bench at tt, ss_cold and ff_hot
+(`signoff sim signoff/piadif.toml spread --corner C`, scripts/plot_delay.py). The
+delay runs from 1.155 ns to 1.318 ns at tt (163 ps of spread), 1.133 ns to 1.393 ns at ss_cold
+(260 ps) and 1.157 ns to 1.361 ns at ff_hot (204 ps). The bump between 0.5 V and 0.9 V is the
+hand-over of the tail from the PMOS pair to the NMOS pair.
+
+.. image:: piadif_trip.png
+
+Hysteresis and offset at the six trip common modes over 300 fixed-seed mismatch samples, with
+the mean, a band of ±3 sigma and the least and largest sample, at tt, ss_hot and ff_cold
+(`make mismatch`, scripts/plot_trip.py).
+
+.. image:: piadif_waveform.png
+
+INP − INN and OUT for 30 bits of PRBS-7 at 400 Mb/s, ±100 mV at the pins and CM 0.9 V, at tt,
+from the waveform bench (`signoff sim signoff/piadif.toml waveform --corner tt`,
+scripts/plot_waveform.py). The same run counts no bit errors in the 127 bits of the cycle.
 
 Behavioural model
 -----------------
@@ -285,12 +401,21 @@ common modes, that step and ramped edges at ±100 mV take the delays of the equa
 1 ps, that another bias code or a common mode out of range makes OUT unknown, and that OUT is never
 unknown while the model is enabled and settled. It then sends 32767 bits of PRBS-15 at 400 Mb/s,
 ±100 mV, with 250 ps ramps, at each of the three fitted common modes, samples OUT at each bit
-centre after the delay and counts the errors. MODEL_TB
+centre after the delay and counts the errors. `make test` runs it at the five corners' parameters in about 100 s, and every run passes.
 
 Layout
 ------
 
-LAYOUT
+Only the input core, piadif_core, is drawn: both input pairs, the NMOS pair's source resistors
+and the four latch devices, 31.7 µm by 97.6 µm (3096 µm²). It is drawn by one Magic script,
+layout/piadif_core.tcl, from the kit's device generators (`make layout`). Both pairs are
+interdigitated in common centroid with dummies at the row ends, the PMOS pair sits in its own
+n-well tied to SP, and the NMOS pair in an isolated p-well over deep n-well tied to SN. It is clean
+in DRC and matches its schematic in LVS, and every row of the sign-off simulates its extraction.
+The other four blocks are not drawn yet. The README's section on the drawn core has the
+floorplan, the matching and the extracted wiring capacitance.
+
+.. image:: piadif_core.png
 
 Open items
 ----------

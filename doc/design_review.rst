@@ -48,8 +48,8 @@ Findings on the plan
      - likely miss
      - Low-density pairs, 0.1 V tails, wells tied to the common sources, grid points every 50 mV
        from 0.5 V to 0.9 V, trip points at 0.6, 0.7 and 0.8 V.
-     - spread and prbs at ss_cold, run outside CI and recorded in the README: 282 ps of spread and
-       no bit errors at any of 14 common modes
+     - spread and prbs at ss_cold (`make ss-cold`, first circuit, schematic): 282 ps of spread and
+       no bit errors at any of 14 common modes; both run in CI at ss_cold on the drawn core now
    * - 5
      - The model's delay was fitted from one amplitude, one equation in two unknowns, with no
        common-mode term.

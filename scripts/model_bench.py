@@ -138,7 +138,7 @@ def parameter_file(parameters, corner, enable_ns):
     items.append(f".T_ENABLE({enable_ns:g})")
     body = ", \\\n  ".join(items)
     return (f"// Piadif model parameters at {corner}, written by scripts/model_bench.py from the\n"
-            f"// transistor runs of the model bench; do not edit.\n"
+            f"// transistor runs of the model bench (make model-parameters); do not edit.\n"
             f"`define PIADIF_PARAMETERS \\\n  {body}\n")
 
 

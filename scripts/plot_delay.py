@@ -48,9 +48,7 @@ def draw(panels, png):
 
     origins = sorted({panel[1] for panel in panels})
     figure.suptitle(f"Delay, \u00b1200 mV single edges, spread bench, {' and '.join(origins)}", fontsize=9)
-    figure.tight_layout()
     save(figure, png)
-    plt.close(figure)
 
 
 def main():

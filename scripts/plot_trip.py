@@ -131,9 +131,7 @@ def draw(corners, png):
 
     origins = " and ".join(sorted({corner.origin for corner in corners}))
     figure.suptitle(f"Trip bench: mean, \u00b13 sigma (band), least and largest (dotted), {origins}", fontsize=8)
-    figure.tight_layout()
     save(figure, png)
-    plt.close(figure)
 
 
 def main():

@@ -59,9 +59,7 @@ def draw(corner, origin, errors, window, png):
 
     figure.suptitle(f"PRBS-7, 400 Mb/s, \u00b1100 mV at CM 0.9 V, {corner}, {origin} "
                     f"({errors} bit errors in 127)", fontsize=8)
-    figure.tight_layout()
     save(figure, png)
-    plt.close(figure)
 
 
 def main():

@@ -11,10 +11,13 @@ def pyplot():
 
 
 def save(figure, png):
-    """Writes the figure as a 64-colour PNG, which keeps a 640 by 400 plot near 20 kB."""
+    """Lays out, writes and closes the figure, as a 64-colour PNG that keeps a 640 by 400 plot
+    near 20 kB."""
     from PIL import Image
 
+    figure.tight_layout()
     buffer = io.BytesIO()
     figure.savefig(buffer, format="png", dpi=100)
     buffer.seek(0)
     Image.open(buffer).convert("RGB").quantize(64).save(png, optimize=True)
+    pyplot().close(figure)

@@ -1,5 +1,5 @@
 // Piadif model parameters at tt, written by scripts/model_bench.py from the
-// transistor runs of the model bench; do not edit.
+// transistor runs of the model bench (make model-parameters); do not edit.
 `define PIADIF_PARAMETERS \
   .CM_LOW(0.1), \
   .OFFSET_LOW(5.53e-06), \

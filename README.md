@@ -74,27 +74,22 @@ until the real-number model exists. The tail sum, the project's own check of the
 between the two tails at ss, −40 °C and 1.6 V, is missed there and at the two cold crossings; the
 receiver meets every row of the specification at those corners all the same.
 
-## Pins
+## Datasheet
 
-| Pin | Direction | Description |
-|---|---|---|
-| INP, INN | input | LVDS lane, terminated on die by 100 Ω |
-| CT | analog | termination centre tap, left open or decoupled off the macro |
-| OUT | output | received data, high when INP > INN, drives one sky130_fd_sc_hd D input |
-| EN | input | 1 receives; 0 turns every bias off and holds OUT low. OUT stays low after EN rises until the bias has settled, at most 200 ns |
-| BIAS1, BIAS0 | input | bias current 0.50, 0.75, 1.00 or 1.25 of nominal for codes 0 to 3; the default is code 2 |
-| IREF | input | 20 µA into the pin, sunk whether EN is high or low |
-| VDD, VSS | supply | 1.6 V to 1.98 V |
+`doc/datasheet.rst` is the document to place the macro from. It gives the pins, the operating
+conditions, how to connect IREF, CT, EN and the bias code, the results over the corners with the
+source of each figure, the crossings, the mismatch distributions, the enable time and disabled
+current, the bias-code table, the main curves and the behavioural model.
 
 ## Getting started
 
 The project needs the `signoff` command, which runs every bench and judges every row, together
-with ngspice, Magic and the SKY130 kit under `PDK_ROOT`. Only a run whose last line reads SIGNOFF
+with ngspice, Magic, Icarus Verilog and the SKY130 kit under `PDK_ROOT`. Only a run whose last line reads SIGNOFF
 PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ```
 make function    # the main job: the whole receiver from enable, PRBS-7 at tt
-make test        # the project's own tests
+make test        # the project's own tests and the model's testbench
 ```
 
 `make BENCH CORNER=NAME` runs one bench at one corner on the drawn core, `make layout` draws the
@@ -104,12 +99,13 @@ its results in `doc/`:
 
 | Target | What it runs | Record |
 |---|---|---|
-| `make mismatch` | the trip bench with 300 samples at ss_hot and at ff_cold | Matching and hysteresis |
+| `make mismatch` | the trip bench with 300 samples at tt, ss_hot and ff_cold | Matching and hysteresis; datasheet |
 | `make crossings` | trip, delay, pwd and tails at the eight crossings (signoff/sweeps/crossings.toml) | Crossings |
 | `make headroom` | the saturation margin of every device at the five corners, schematic | Headroom |
 | `make noise` | the input-referred noise of the opened front end at the five corners, schematic | Matching and hysteresis |
-| `make ss-cold` | spread and prbs at ss_cold | README, below |
-| `make plots` | spread at tt, ss_cold and ff_hot, trip with 300 samples at tt, waveform at tt | Datasheet plots, below |
+| `make ss-cold` | spread and prbs at ss_cold | Design review |
+| `make plots` | `make mismatch`, spread at tt, ss_cold and ff_hot and waveform at tt, then the datasheet's curves (matplotlib from `make plot-tools`) | datasheet |
+| `make model-parameters` | the model bench at the five corners, into `model/corners/` and the datasheet's parameter table | datasheet |
 | `make codes` | delay, bit errors and supply current at each bias code, at tt, ss_cold and ss_hot | Bias codes |
 
 ## Benches
@@ -145,6 +141,7 @@ early and a known enable time.
 | headroom | VDS − VDSAT of every saturated device over the grid, ±100 mV, schematic only | 9.6 s |
 | noise | input-referred noise of the front end with the latch opened, schematic only | 2.3 s |
 | waveform | PRBS-7 at CM 0.9 V, written to waveform.txt for the plot | 32 s |
+| model | command bench: 18 edges and the trip bench, the fit, and the model in Icarus | 18 s |
 | enable | EN rises under PRBS-7 and falls under a held one, at three common modes | 84 s |
 | codes | delay, PRBS-7 errors and supply current at each bias code, at the two common-mode ends | 206 s |
 
@@ -153,7 +150,9 @@ time of `signoff sim ... --corner tt` for each bench with several benches runnin
 the project's 8-core machine, and include about 2 s of signoff's own work a run. They were not
 measured again on the drawn core. The headroom and noise rows were measured on the final cells,
 with no other bench running, the waveform row on the drawn core with other benches running, and
-the enable and codes rows on the drawn core with one other simulation running beside them. The
+the enable and codes rows on the drawn core with one other simulation running beside them, and
+the model row on the drawn core with no other bench running (the user time of its two ngspice
+runs side by side). The
 trip bench runs 30 mismatch samples at each of five corners in sign-off, and
 each planted fault reruns its row at every corner. The whole CI run in a fresh clone, with the
 tests, the layout and the three configurations with their faults, took 11.6 minutes of wall time
@@ -166,64 +165,19 @@ because a step of a volt in 20 ns kicks the fold nodes and can flip the latch.
 
 
 
-## Datasheet plots
+## Model
 
-`make plots` runs the benches below, each into its own folder under `build/plots`, and draws one
-plot from the logs of each with `scripts/plot_delay.py`, `scripts/plot_trip.py` and
-`scripts/plot_waveform.py`. A script that finds a log missing, cut short or at odds with the
-bench's own figures stops with a message and leaves the old plot in place. The trip plot also takes
-the runs of `make mismatch` (`build/mc300_ss_hot`, `build/mc300_ff_cold`) when they exist, and
-refuses them when they simulated other cells than the tt run. The target takes about 40 CPU
-minutes, nearly all of it in the 300 trip samples, and matplotlib is installed by `make plot-tools`.
-Every plot below comes from the drawn and extracted core with the other blocks on their
-schematics.
-
-![Delay against common mode](doc/piadif_delay.png)
-
-Propagation delay of single ±200 mV edges against input common mode at 1.6, 1.8 and 1.98 V, for
-rising (solid) and falling (dashed) input edges, from the spread bench
-(`signoff sim signoff/piadif.toml spread --corner C` at tt, ss_cold and ff_hot). The delay runs
-from 1.154 ns to 1.318 ns at tt (164 ps of spread), 1.132 ns to 1.392 ns at ss_cold (260 ps) and
-1.157 ns to 1.361 ns at ff_hot (204 ps).
-
-![Hysteresis and offset against common mode](doc/piadif_trip.png)
-
-Hysteresis and offset at the six trip common modes over 300 fixed-seed mismatch samples, with the
-mean, a band of ±3 sigma and the least and largest sample. The tt panel comes from
-`signoff sim signoff/piadif.toml trip --corner tt --samples 300`, the ss_hot and ff_cold panels
-from the 300-sample runs of `make mismatch` recorded in Matching and hysteresis, which simulated
-the same cells. The script also prints these figures (mV, offset
-and hysteresis over all six common modes of every sample):
-
-| Corner | Figure | Mean | Sigma | Least | Largest |
-|---|---|---|---|---|---|
-| tt | offset | 0.15 | 4.97 | −18.92 | 17.17 |
-| tt | hysteresis | 24.22 | 5.51 | 5.73 | 42.68 |
-| tt | worst trip point of a sample | 18.31 | 4.94 | 7.54 | 33.43 |
-| ss_hot | offset | 0.16 | 5.24 | −20.24 | 19.11 |
-| ss_hot | hysteresis | 34.16 | 5.84 | 15.91 | 55.96 |
-| ss_hot | worst trip point of a sample | 24.77 | 5.42 | 13.20 | 41.67 |
-| ff_cold | offset | 0.17 | 4.94 | −18.22 | 16.04 |
-| ff_cold | hysteresis | 17.00 | 5.30 | 0.38 | 32.24 |
-| ff_cold | worst trip point of a sample | 13.88 | 4.56 | 4.12 | 27.41 |
-
-At tt the offset sigma is 4.3 mV to 4.6 mV up to CM 0.9 V and 6.9 mV at the top common mode. Two
-of the 300 tt samples keep less than 10 mV of hysteresis at some common mode, the least 5.73 mV
-(sample 276, at the top), and none is under 5 mV.
-
-![Received waveform](doc/piadif_waveform.png)
-
-INP − INN and OUT for bits 37 to 66 of the PRBS-7 cycle at 400 Mb/s, ±100 mV at the pins and
-CM 0.9 V, at tt, from the waveform bench (`signoff sim signoff/piadif.toml waveform --corner tt`).
-The same run counts no bit errors in the 127 bits. The deck writes the two signals with `wrdata`
-into `waveform.txt` in its run folder, which stays out of git.
-
-## Slow and cold
-
-The first circuit's spread and prbs runs at ss_cold, made outside CI with `make ss-cold` on the
-schematic, gave 282 ps of spread and no bit errors at any of the 14 common modes, including every
-50 mV step from 0.5 V to 0.9 V where the pairs hand over. The same benches run in CI at ss_cold
-on the drawn core now (table above).
+`model/piadif.sv` is a real-number SystemVerilog model of the macro for chip simulations, with
+INP and INN as `real` volts. It switches at offset ± hysteresis/2 with a delay t0 + k/overdrive
+for each edge, every figure interpolated over common mode, and it holds OUT low while EN is low
+and unknown for the enable time after EN rises. The model bench (`model` in signoff/piadif.toml,
+`scripts/model_bench.py`) fits t0 and k at ±50 mV and ±200 mV at three common modes on the same
+netlist as every other bench, takes offset and hysteresis from the trip bench, runs the model in
+Icarus at ±100 mV and prints the worst difference from the transistors for the row model_delay.
+`make model-parameters` writes the fitted parameters of each corner into `model/corners/`, and
+`make model`, part of `make test`, runs the self-checking testbench `model/piadif_tb.sv` at each
+of them, PRBS-15 at 400 Mb/s included. The datasheet gives the equations, the parameters and how
+to use the model.
 
 ## Drawn core
 
