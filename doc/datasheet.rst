@@ -420,4 +420,28 @@ floorplan, the matching and the extracted wiring capacitance.
 Open items
 ----------
 
-OPEN_ITEMS
+Every row of the specification is met at every locked corner. Two of the project's own rows are
+not, and they stand in signoff/pending, which CI prints:
+
+- **Tail sum at ss_cold**, FLOOR_TAIL. At ss, −40 °C and 1.6 V the two pairs cannot both keep
+  0.1 V across their tails at common modes between about 0.65 V and 0.85 V, so the sum of their
+  currents dips there. The receiver still meets every row of the specification at that corner
+  and at the cold crossings, where the row misses too (0.786 and 0.790). Three attempts are
+  recorded in the failure note on the dead band. The third, longer tails with a PMOS pair of twice
+  the width, met the row on the drawn core (0.825, and 0.880 and 0.887 at the crossings), but it
+  is not in this release: it takes 35 ps of the delay margin at ss_hot and 82 ps of spread at
+  ff_hot, it moves the recovery of the switch reference to which the output hold is timed, and
+  the bit-error benches were never run on it.
+- **Hysteresis floor at ff_cold**, FLOOR_FIGURE. The row asks every one of the 30 fixed-seed
+  mismatch samples to keep 5 mV of hysteresis at every trip common mode. About 1 % to 3 % of
+  parts keep less at the top common mode at ff, −40 °C (see Mismatch above), so 30 samples catch
+  one more often than not. The mean cannot rise, because ss_hot is within 2 mV of the 40 mV limit,
+  and the spread comes in equal parts from the latch and the fold bias lines. The attempts are in
+  the failure notes on the top common mode and on the hysteresis floor. A part with little
+  hysteresis still switches at its offset, but it loses most of its protection against chatter
+  on a slow or idle input. The delay and bit-error benches were not run with mismatch samples.
+
+The macro has no feedback amplifier and no self-biased block: IREF feeds the bias, and the
+replica stacks that set the cascode levels and the switch reference are open loop. So no stability
+or start-up row applies. Failsafe detection of an open input is not built, and only the core is
+drawn.
