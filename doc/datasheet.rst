@@ -172,7 +172,81 @@ CROSSINGS
 Mismatch
 ~~~~~~~~
 
-MISMATCH
+The kit's models give the FETs VT mismatch and the poly resistors a relative mismatch. The trip
+bench ran with 300 fixed-seed samples at tt, ss_hot (largest trip points) and ff_cold (least
+hysteresis), outside CI (`make mismatch`, extracted core, no trim). The offset and hysteresis rows
+are over the six trip common modes of every sample.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Figure (mV)
+     - Mean
+     - Sigma
+     - Least
+     - Largest
+   * - tt
+     - Offset
+     - 0.12
+     - 4.58
+     - −16.35
+     - 19.47
+   * - tt
+     - Hysteresis
+     - 24.09
+     - 5.55
+     - 7.78
+     - 40.99
+   * - tt
+     - Worst trip point of a part
+     - 18.05
+     - 4.46
+     - 7.94
+     - 32.60
+   * - ss_hot
+     - Offset
+     - 0.07
+     - 4.81
+     - −17.87
+     - 20.81
+   * - ss_hot
+     - Hysteresis
+     - 34.05
+     - 5.87
+     - 16.52
+     - 54.04
+   * - ss_hot
+     - Worst trip point of a part
+     - 24.51
+     - 4.97
+     - 13.82
+     - 40.77
+   * - ff_cold
+     - Offset
+     - 0.15
+     - 4.57
+     - −15.64
+     - 19.01
+   * - ff_cold
+     - Hysteresis
+     - 16.87
+     - 5.34
+     - 1.45
+     - 33.49
+   * - ff_cold
+     - Worst trip point of a part
+     - 13.59
+     - 4.10
+     - 4.36
+     - 26.50
+
+The offset sigma is 4.0 mV to 4.4 mV up to CM 0.9 V and 6.1 mV to 6.8 mV at the top common mode,
+where the NMOS pair alone works and the tracking fold sources carry its tail. No part of the 900
+has a worst trip point over 45 mV (8 of 300 are over 35 mV at ss_hot). The hysteresis holds in
+every part at tt and ss_hot (least 7.8 mV and 16.5 mV), but at ff_cold 12 of 300 parts (4 %)
+keep less than 5 mV at some common mode and 61 less than 10 mV, the least 1.5 mV. See Open items
+below.
 
 Enable and disable
 ~~~~~~~~~~~~~~~~~~
@@ -433,9 +507,9 @@ not, and they stand in signoff/pending, which CI prints:
   ff_hot, it moves the recovery of the switch reference to which the output hold is timed, and
   the bit-error benches were never run on it.
 - **Hysteresis floor at ff_cold**, FLOOR_FIGURE. The row asks every one of the 30 fixed-seed
-  mismatch samples to keep 5 mV of hysteresis at every trip common mode. About 1 % to 3 % of
-  parts keep less at the top common mode at ff, −40 °C (see Mismatch above), so 30 samples catch
-  one more often than not. The mean cannot rise, because ss_hot is within 2 mV of the 40 mV limit,
+  mismatch samples to keep 5 mV of hysteresis at every trip common mode. About 4 % of
+  parts keep less at some common mode at ff, −40 °C, most often the top one (see Mismatch above),
+  so 30 samples catch one more often than not. The mean cannot rise, because ss_hot is within 2 mV of the 40 mV limit,
   and the spread comes in equal parts from the latch and the fold bias lines. The attempts are in
   the failure notes on the top common mode and on the hysteresis floor. A part with little
   hysteresis still switches at its offset, but it loses most of its protection against chatter

@@ -146,47 +146,60 @@ its offset is 17 mV at the top common mode.
 300 samples
 -----------
 
-The trip bench ran once more with 300 fixed-seed samples at ss_hot and at ff_cold, outside CI,
-on the drawn core (`make mismatch`). ss_hot gives the largest trip points and ff_cold the smallest
-hysteresis.
+The trip bench ran once more with 300 fixed-seed samples at tt, ss_hot and ff_cold, outside CI,
+on the drawn core and the cells as released, with the output hold (`make mismatch`). ss_hot gives
+the largest trip points and ff_cold the smallest hysteresis. The datasheet has the full
+distributions and the curves.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
+     - tt
      - ss_hot
      - ff_cold
    * - Worst trip point: mean, sigma (mV)
-     - 24.8, 5.4
-     - 13.9, 4.6
+     - 18.1, 4.5
+     - 24.5, 5.0
+     - 13.6, 4.1
    * - Worst trip point: largest (mV)
-     - 41.7
-     - 27.4
+     - 32.6
+     - 40.8
+     - 26.5
    * - Samples over 45 mV, over 35 mV
-     - 0, 14
+     - 0, 0
+     - 0, 8
      - 0, 0
    * - Offset sigma at CM 0.8 V and at the top (mV)
-     - 4.6, 7.4
-     - 4.6, 6.7
+     - 4.2, 6.3
+     - 4.2, 6.8
+     - 4.3, 6.1
    * - Hysteresis sigma at CM 0.8 V and at the top (mV)
+     - 5.3, 6.3
      - 5.2, 6.6
      - 5.2, 5.7
    * - Least hysteresis of a sample: mean, least (mV)
-     - 32.0, 15.9
-     - 14.7, 0.4
+     - 22.3, 7.8
+     - 31.9, 16.5
+     - 14.6, 1.5
    * - Samples with least hysteresis under 10 mV, under 5 mV
+     - 3, 0
      - 0, 0
-     - 65, 10
+     - 61, 12
 
-The first circuit gave 7 of 300 over 45 mV at ss_hot and 2 at ff_cold, with hysteresis from
-5.1 mV to 60.5 mV at ss_hot and down to 0.01 mV at ff_cold (125 of 298 under 10 mV).
+The same runs on the cells before the output hold, whose devices come before the core in the
+netlist and so give every sample a new draw, gave 41.7 mV and 27.4 mV for the largest worst trip
+point at ss_hot and ff_cold, and 10 of 300 parts under 5 mV at ff_cold. The first circuit gave
+7 of 300 over 45 mV at ss_hot and 2 at ff_cold, with hysteresis down to 0.01 mV at ff_cold.
 
-The worst trip point now stays under 45 mV in all 600 samples. The hysteresis does not yet hold
-in every part: at ff_cold 10 of 300 samples keep less than 5 mV somewhere, 3.3% of parts, almost
-all at the top common mode, the least 0.4 mV (sample 276, which keeps 3.7 mV to 4.6 mV at the
-other common modes). The locked 30 seeds all keep at least 6.4 mV, so the row hysteresis_floor
-is met by its own count, but the 300 samples show that it is met with little to spare at ff_cold.
-Closing it needs the top-CM dip at ff mended or a latch with less mismatch at the same speed.
+The worst trip point stays under 45 mV in all 900 samples. The hysteresis does not hold in every
+part: at ff_cold 12 of 300 samples (4 %) keep less than 5 mV somewhere, most often at the top
+common mode, the least 1.5 mV. The least hysteresis at each of the other common modes is 2.5 mV to 3.2 mV, so a part that is low
+is low everywhere, because the spread comes from the latch and from the fold bias lines, which
+move the standing current of both latch halves (see the failure note on the hysteresis floor). The row hysteresis_floor is
+therefore missed on the locked 30 seeds as well, and stands in signoff/pending. Closing it needs
+about half of the hysteresis spread at the same delay, since the mean at ff_cold cannot rise while
+ss_hot sits within 2 mV of the 40 mV limit.
 
 Noise
 -----
