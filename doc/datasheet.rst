@@ -162,12 +162,235 @@ samples at each corner. Delays are at ±200 mV, the other rows at ±100 mV.
      - 125 °C
      - low
 
-RESULTS_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+     - Source
+     - Status
+   * - Bit errors, PRBS-7 at 400 Mb/s, CM 0.1 V to VDD − 0.1 V (bits)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted
+     - met
+   * - Bit errors from EN rising, PRBS-7, CM 0.9 V (bits)
+     - 0
+     - 0
+     -
+     -
+     -
+     -
+     - extracted
+     - met
+   * - Propagation delay, ±200 mV, CM 0.9 V (ns)
+     - ≤ 1.5
+     - 1.260
+     - 1.382
+     - 1.410
+     - 1.124
+     - 1.281
+     - extracted
+     - met
+   * - Delay spread over CM and supply (ps)
+     - ≤ 350
+     - 163
+     - 260
+     - 169
+     - 203
+     - 204
+     - extracted
+     - met
+   * - Pulse-width distortion, 1010, worse CM end (ps)
+     - ≤ 150
+     - 13
+     - 40
+     - 39
+     - 50
+     - 23
+     - extracted
+     - met
+   * - Hysteresis over the trip common modes (mV)
+     - 10 to 40
+     - 22.6 to 25.1
+     - 20.7 to 33.3
+     - 32.3 to 37.4
+     - 14.7 to 17.6
+     - 20.9 to 30.3
+     - extracted
+     - met
+   * - Worst trip point, largest of 30 samples (mV)
+     - ≤ 45
+     - 26.5
+     - 35.2
+     - 35.0
+     - 20.7
+     - 28.6
+     - extracted
+     - met
+   * - Supply current, PRBS-7, worst CM (mA)
+     - ≤ 1.4
+     - 1.072
+     -
+     -
+     -
+     -
+     - extracted
+     - met
+   * - Model delay against the transistors, ±100 mV (%)
+     - ≤ 15
+     - 1.34
+     -
+     -
+     -
+     -
+     - model and extracted
+     - met
+   * - Bit errors at 600 Mb/s, CM ends (stretch, bits)
+     - 0
+     - 0
+     -
+     -
+     -
+     -
+     - extracted
+     - met
+   * - Core hysteresis, piadif_core alone (mV)
+     - ≥ 10
+     - 22.5
+     - 20.7
+     - 32.2
+     - 14.7
+     - 21.0
+     - extracted
+     - met
+   * - Least hysteresis of any of 30 samples (mV, own row)
+     - ≥ 5
+     - 11.6
+     - 8.9
+     - 21.8
+     - 3.8
+     - 10.6
+     - extracted
+     - missed at ff_cold
+   * - Tail sum, least over largest over CM (own row)
+     - ≥ 0.8
+     - 0.871
+     - 0.692
+     - 0.883
+     - 0.865
+     - 0.910
+     - extracted
+     - missed at ss_cold
+   * - Enable time (ns, own row)
+     - ≤ 200
+     - 113.7
+     - 131.2
+     - 96.2
+     - 126.2
+     - 106.2
+     - extracted
+     - met
+   * - Disabled VDD current (µA, own row)
+     - ≤ 1
+     - 0.034
+     - 0.015
+     - 0.034
+     - 0.034
+     - 0.072
+     - extracted
+     - met
+   * - Bits read high with EN low, zeros read as ones after EN rises (own rows)
+     - 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - extracted
+     - met
+
+The bit-error rows count at each bit centre after the measured delay. The worst trip point and the
+least hysteresis are over the 30 locked mismatch samples at each corner, and every other row is
+without mismatch. The model row compares the model in Icarus with the extracted transistors at
+tt. The planted faults were all caught in the same run: the tracking fold sources mirrored 1:1
+take hysteresis_min to 0 mV, the output mirror's missing standing current takes the pulse-width
+distortion to 179 ps at ss_cold, and one PMOS finger on the wrong drain fails LVS. The run took
+12.1 minutes of wall time on 8 cores and ended with SIGNOFF PASS for piadif_core and SIGNOFF OPEN
+for piadif and the crossings, whose open items are the two own rows below.
 
 Crossings
 ~~~~~~~~~
 
-CROSSINGS
+The locked corners pair slow devices with a low supply and fast devices with a high one. The
+shortest bench of each block also ran at the eight crossings that the ranges allow, outside CI
+(`make crossings`, signoff/sweeps/crossings.toml, extracted core, on the cells before the output
+hold, which does not act once the macro is enabled). Every row of the specification holds at
+every crossing:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Hysteresis (mV)
+     - Delay (ns)
+     - PWD (ps)
+     - Tail sum (own row)
+   * - sf, −40 °C, 1.6 V
+     - 18.4 to 23.2
+     - 1.258
+     - 27.9
+     - 0.786
+   * - fs, −40 °C, 1.6 V
+     - 16.3 to 20.7
+     - 1.378
+     - 46.4
+     - 0.790
+   * - sf, 125 °C, 1.98 V
+     - 28.2 to 32.7
+     - 1.256
+     - 7.2
+     - 0.911
+   * - fs, 125 °C, 1.98 V
+     - 29.2 to 33.6
+     - 1.368
+     - 8.7
+     - 0.901
+   * - ss, −40 °C, 1.98 V
+     - 20.7 to 28.3
+     - 1.211
+     - 17.1
+     - 0.834
+   * - ff, 125 °C, 1.6 V
+     - 17.4 to 27.6
+     - 1.351
+     - 16.9
+     - 0.907
+   * - ff, −40 °C, 1.6 V
+     - 12.8 to 15.7
+     - 1.241
+     - 51.0
+     - 0.823
+   * - ss, 125 °C, 1.98 V
+     - 35.6 to 36.3
+     - 1.360
+     - 21.8
+     - 0.898
+
+The resistors and capacitors follow the supply: high at 1.6 V, low at 1.98 V. The tail sum misses
+at the two cold crossings with a slow NMOS or PMOS, as it does at ss_cold. signoff/crossings.toml
+keeps five of these cases in CI: hysteresis_min at fs, −40 °C, 1.6 V and at both ff crossings
+at 1.6 V, and the tail sum at sf and fs at −40 °C. The enable bench ran at sf and fs at −40 °C and at
+both ff crossings at 1.6 V with the output hold (96.2 ns to 131.2 ns, no false ones).
 
 Mismatch
 ~~~~~~~~
@@ -270,10 +493,18 @@ settled, so OUT is low or right from EN rising on, and never reads a zero as a o
      - ff_hot
    * - EN rising to the first bit from which every bit is right (ns)
      - 200
-     - ENABLE_TT
+     - 113.7
+     - 131.2
+     - 96.2
+     - 126.2
+     - 106.2
    * - VDD current with EN low, 0.9 µs to 1 µs after EN falls (µA)
      - 1
-     - DISABLED_TT
+     - 0.034
+     - 0.015
+     - 0.034
+     - 0.034
+     - 0.072
    * - EN falling to OUT low (ns)
      -
      - 1.29
@@ -427,7 +658,44 @@ in Icarus (model/piadif_edges_tb.sv) with the same ramp at ±100 mV, an amplitud
 never used, and prints the largest difference from the transistors at the three common modes and
 both edges as delay_error_pct. The row model_delay holds it to 15 % at tt.
 
-MODEL_FIT
+At tt, in the CI run, the model is within 1.34 % of the transistors (extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Common mode
+     - Edge
+     - Transistors (ns)
+     - Model (ns)
+   * - 0.1 V
+     - rising
+     - 1.4789
+     - 1.4893
+   * - 0.1 V
+     - falling
+     - 1.4589
+     - 1.4635
+   * - 0.9 V
+     - rising
+     - 1.4826
+     - 1.5025
+   * - 0.9 V
+     - falling
+     - 1.4733
+     - 1.4870
+   * - 1.7 V
+     - rising
+     - 1.5471
+     - 1.5428
+   * - 1.7 V
+     - falling
+     - 1.5509
+     - 1.5377
+
+The row holds at tt only. The same bench at the other corners, run by `make model-parameters`,
+gave 1.43 % at ss_cold, 2.39 % at ss_hot, 1.59 % at ff_cold and 1.49 % at ff_hot. Note that the
+delay at ±100 mV is about 1.5 ns, against about 1.26 ns at the ±200 mV of the delay row, and about
+2.1 ns at ±50 mV: a small input is slow, and the model carries that.
 
 Parameters
 ~~~~~~~~~~
@@ -458,7 +726,7 @@ with the macro:
     iverilog -g2012 model/corners/piadif_tt.svh model/piadif.sv chip.sv
 
 The driver's model must give INP and INN in volts at the pins, after the termination. Without the
-macro, every parameter has a default that is close to tt.
+parameter list the model takes its defaults, the tt fit rounded.
 
 The model leaves out the supply and temperature within a corner (one file a corner), noise and
 jitter, the input current and the termination, the dependence on IREF, mismatch (the fit has
@@ -497,7 +765,7 @@ Open items
 Every row of the specification is met at every locked corner. Two of the project's own rows are
 not, and they stand in signoff/pending, which CI prints:
 
-- **Tail sum at ss_cold**, FLOOR_TAIL. At ss, −40 °C and 1.6 V the two pairs cannot both keep
+- **Tail sum at ss_cold**, 0.692 against 0.8 (0.865 to 0.910 at the other corners). At ss, −40 °C and 1.6 V the two pairs cannot both keep
   0.1 V across their tails at common modes between about 0.65 V and 0.85 V, so the sum of their
   currents dips there. The receiver still meets every row of the specification at that corner
   and at the cold crossings, where the row misses too (0.786 and 0.790). Three attempts are
@@ -506,7 +774,7 @@ not, and they stand in signoff/pending, which CI prints:
   is not in this release: it takes 35 ps of the delay margin at ss_hot and 82 ps of spread at
   ff_hot, it moves the recovery of the switch reference to which the output hold is timed, and
   the bit-error benches were never run on it.
-- **Hysteresis floor at ff_cold**, FLOOR_FIGURE. The row asks every one of the 30 fixed-seed
+- **Hysteresis floor at ff_cold**, 3.8 mV against 5 mV (sample 19, at the top common mode). The row asks every one of the 30 fixed-seed
   mismatch samples to keep 5 mV of hysteresis at every trip common mode. About 4 % of
   parts keep less at some common mode at ff, −40 °C, most often the top one (see Mismatch above),
   so 30 samples catch one more often than not. The mean cannot rise, because ss_hot is within 2 mV of the 40 mV limit,

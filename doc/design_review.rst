@@ -95,7 +95,7 @@ Cases from the second review
      - process
      - All five locked corners stay. A crossing that misses is mended and kept as an extra row
        of the project's own configuration, or listed as unmet.
-     - the crossing runs outside CI, not run yet and listed in signoff/pending
+     - the crossing runs outside CI (`make crossings`, Crossings) and signoff/crossings.toml
 
 Changes made while building
 ---------------------------
@@ -187,20 +187,20 @@ extracted core in the receiver, with the other blocks on the schematic.
      - Fold sinks at L = 1 um (twenty times their area), fold sources at L = 0.35 um (twice
        their area), the fold source line cascoded so that it tracks the sink line, the latch at
        L = 0.4 um. The offset sigma is now 4 mV to 7 mV and the worst trip point of 30 samples
-       25.3 mV to 40.4 mV over the corners (ss_hot the largest).
-     - trip_point at every corner; the 300-sample runs at ss_hot and ff_cold in Matching and
-       hysteresis (largest 41.7 mV, none over 45 mV)
+       20.6 mV to 35.2 mV over the corners.
+     - trip_point at every corner; the 300-sample runs at tt, ss_hot and ff_cold in Matching and
+       hysteresis (largest 40.8 mV, none over 45 mV)
    * - R2
      - The hysteresis moved 1.16 mV per mV of VT difference in the latch and ran from 0.01 mV to
        60 mV under mismatch; nothing judged a part that lost its hysteresis.
      - blocks a usable product
      - Latch at L = 0.4 um and about 0.25 V of overdrive in two wide fingers a device, with a
        10 uA bleed on each latch node. The latch's share of the hysteresis spread fell by about
-       a factor of three. The project's own row hysteresis_floor holds every sample to 5 mV, and
-       is met at every corner; the least is 6.4 mV at ff_cold, where 8 of 30 samples stay under
-       the specification's 10 mV. With 300 samples at ff_cold, 10 keep less than 5 mV, most of
-       them at the top common mode, so the floor is met with little to spare.
-     - hysteresis_floor (own row, 30 samples at every corner); Matching and hysteresis
+       a factor of three. The project's own row hysteresis_floor holds every sample to 5 mV. It
+       misses at ff_cold, where one of the 30 samples keeps 3.8 mV and 7 stay under the
+       specification's 10 mV. With 300 samples at ff_cold, 12 keep less than 5 mV, so the floor
+       stays open, with its attempts in the failure note on the hysteresis floor.
+     - hysteresis_floor (own row, 30 samples at every corner, pending); Matching and hysteresis
    * - R3
      - 9.55 mV of hysteresis at fs, -40 C, 1.6 V, CM 0.7 V, and about 10.5 mV at the two ff
        crossings at 1.6 V.

@@ -89,10 +89,10 @@ the standing current past the latch, so the same hysteresis needs a stronger cro
 Results over 30 samples
 -----------------------
 
-The trip bench with the drawn and extracted core, the locked 30 fixed seeds at each corner
-(`signoff sim signoff/piadif.toml trip --corner C`). The hysteresis is the nominal range over the
-six trip common modes; the others are over the 30 samples. The offset sigma is at CM 0.8 V and
-at the top common mode.
+The trip bench with the drawn and extracted core, the locked 30 fixed seeds at each corner, from
+the CI run of the released cells (`signoff run signoff/piadif.toml`). The hysteresis is the
+nominal range over the six trip common modes; the others are over the 30 samples. The offset sigma
+is at CM 0.8 V and at the top common mode.
 
 .. list-table::
    :header-rows: 1
@@ -104,44 +104,44 @@ at the top common mode.
      - Offset sigma (mV)
      - Worst trip point (mV)
    * - tt
-     - 22.5 to 24.9
-     - 14.6
+     - 22.6 to 25.1
+     - 11.6
      - 0
-     - 4.1, 6.5
-     - 31.8
+     - 4.5, 6.4
+     - 26.5
    * - ss_cold
-     - 20.5 to 33.3
-     - 10.9
-     - 0
-     - 6.8, 6.8
-     - 35.4
+     - 20.7 to 33.3
+     - 8.9
+     - 1
+     - 6.7, 6.8
+     - 35.2
    * - ss_hot
-     - 32.2 to 37.4
-     - 23.6
+     - 32.3 to 37.4
+     - 21.8
      - 0
-     - 4.3, 7.0
-     - 40.4
+     - 4.4, 7.1
+     - 35.0
    * - ff_cold
-     - 14.6 to 17.5
-     - 6.4
-     - 8
-     - 4.1, 6.3
-     - 25.3
+     - 14.7 to 17.6
+     - 3.8
+     - 7
+     - 4.6, 6.2
+     - 20.6
    * - ff_hot
-     - 21.1 to 30.5
-     - 13.4
+     - 20.9 to 30.3
+     - 10.6
      - 0
-     - 4.8, 6.5
-     - 28.3
+     - 5.2, 6.4
+     - 28.6
 
 The first circuit gave worst trip points of 33.6 mV to 41.6 mV and least hysteresis down to
-0.01 mV over the same kind of run on the schematic. The row hysteresis_floor (at least 5 mV in
-every sample at every corner) is met; the 10 mV of the specification is not reached in 8 of the
-30 samples at ff_cold, all at the top common mode or close to it, where the hysteresis dips at ff
-(see the failure note on the top common mode). The worst trip point is under the aim of 35 mV at
-three corners and at 35.4 mV and 40.4 mV at ss_cold and ss_hot, where the hysteresis is largest.
-Sample 10 is the worst at every corner: its latch draw raises the hysteresis by about 9 mV and
-its offset is 17 mV at the top common mode.
+0.01 mV over the same kind of run on the schematic. The worst trip point is under the aim of
+35 mV at three corners and at 35.2 mV and 35.0 mV at ss_cold and ss_hot, where the hysteresis is
+largest. The row hysteresis_floor (at least 5 mV in every sample at every corner) misses at
+ff_cold, where sample 19 keeps 3.8 mV at the top common mode, and it stands in signoff/pending.
+The cells before the output hold met it on the same seeds (least 6.4 mV at ff_cold), but the
+hold's devices come before the core in the netlist, so every sample now draws anew, and the
+300-sample runs below show that the row was never met with margin.
 
 300 samples
 -----------

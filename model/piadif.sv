@@ -7,6 +7,8 @@
 `timescale 1ns / 1fs
 
 module piadif #(
+  // The defaults are the tt fit, rounded; a corner's parameter file overrides them all
+
   // Common modes of the fit (V)
   parameter real CM_LOW = 0.1,
   parameter real CM_MID = 0.9,
@@ -16,26 +18,26 @@ module piadif #(
   parameter real OFFSET_LOW = 0.0,
   parameter real OFFSET_MID = 0.0,
   parameter real OFFSET_HIGH = 0.0,
-  parameter real HYSTERESIS_LOW = 0.02,
-  parameter real HYSTERESIS_MID = 0.02,
-  parameter real HYSTERESIS_HIGH = 0.02,
+  parameter real HYSTERESIS_LOW = 0.025,
+  parameter real HYSTERESIS_MID = 0.0225,
+  parameter real HYSTERESIS_HIGH = 0.0245,
 
   // Delay t0 + k/overdrive of OUT rising and falling (ns, ns.V)
   parameter real T0_RISE_LOW = 1.0,
-  parameter real T0_RISE_MID = 1.0,
-  parameter real T0_RISE_HIGH = 1.0,
-  parameter real K_RISE_LOW = 0.02,
-  parameter real K_RISE_MID = 0.02,
-  parameter real K_RISE_HIGH = 0.02,
-  parameter real T0_FALL_LOW = 1.0,
-  parameter real T0_FALL_MID = 1.0,
-  parameter real T0_FALL_HIGH = 1.0,
-  parameter real K_FALL_LOW = 0.02,
-  parameter real K_FALL_MID = 0.02,
-  parameter real K_FALL_HIGH = 0.02,
+  parameter real T0_RISE_MID = 1.045,
+  parameter real T0_RISE_HIGH = 0.926,
+  parameter real K_RISE_LOW = 0.0413,
+  parameter real K_RISE_MID = 0.0392,
+  parameter real K_RISE_HIGH = 0.0527,
+  parameter real T0_FALL_LOW = 0.965,
+  parameter real T0_FALL_MID = 1.016,
+  parameter real T0_FALL_HIGH = 0.903,
+  parameter real K_FALL_LOW = 0.0423,
+  parameter real K_FALL_MID = 0.0405,
+  parameter real K_FALL_HIGH = 0.0543,
 
   // Validity
-  parameter real T_ENABLE = 100.0,        // ns from EN rising to good data
+  parameter real T_ENABLE = 200.0,        // ns from EN rising to good data
   parameter logic [1:0] CODE = 2'd2,      // BIAS1, BIAS0 of the fit
   parameter real CM_MARGIN = 0.01,        // V beyond the fitted common modes still modelled
   parameter real OVERDRIVE_MIN = 1.0e-4   // V, bounds the delay right at the trip point

@@ -24,26 +24,30 @@ holds OUT low until the tails have settled.
 Every row below is judged with the drawn and extracted core in the receiver and the other four
 blocks on their schematics, with junction areas and the estimated wire loads between blocks
 (signoff's own wording for such a run is "on the schematic", since not every block is drawn). The
-figures come from one whole run of `.ci/run` in a fresh clone, which runs `signoff run` on
-signoff/piadif.toml, signoff/piadif_core.toml and signoff/crossings.toml, at the five locked
-corners with 30 fixed-seed mismatch samples at each corner for the trip rows. Delays are at
-±200 mV, the others at ±100 mV, at the default bias code.
+figures come from one whole run of `.ci/run` in a fresh clone, which runs `make test` and then
+`signoff run` on signoff/piadif.toml, signoff/piadif_core.toml and signoff/crossings.toml, at the
+five locked corners with 30 fixed-seed mismatch samples at each corner for the trip rows. Delays
+are at ±200 mV, the others at ±100 mV, at the default bias code. The model row compares the
+real-number model with the transistors at ±100 mV.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
-| Bit errors, PRBS-7 at 400 Mb/s, CM 0.1 V to VDD − 0.1 V | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| Bit errors from enable, CM 0.9 V | 0 | 0 | | | | | met |
-| Propagation delay, CM 0.9 V (ns) | ≤ 1.5 | 1.260 | 1.381 | 1.410 | 1.123 | 1.281 | met |
-| Delay spread over CM and supply (ps) | ≤ 350 | 164 | 260 | 169 | 202 | 204 | met |
-| Pulse-width distortion, worse CM end (ps) | ≤ 150 | 14 | 40 | 39 | 50 | 22 | met |
-| Hysteresis over the trip common modes (mV) | 10 to 40 | 22.5 to 24.9 | 20.5 to 33.3 | 32.2 to 37.4 | 14.6 to 17.5 | 21.1 to 30.5 | met |
-| Worst trip point, largest of 30 samples (mV) | ≤ 45 | 31.8 | 35.4 | 40.4 | 25.3 | 28.3 | met |
-| Least hysteresis of any of 30 samples (mV, own row) | ≥ 5 | 14.6 | 10.9 | 23.6 | 6.4 | 13.4 | met |
-| Supply current, PRBS-7, worst CM (mA) | ≤ 1.4 | 1.072 | | | | | met |
-| Model delay against the transistors (%) | ≤ 15 | | | | | | not built |
-| Bit errors at 600 Mb/s, CM ends (stretch) | 0 | 0 | | | | | met |
+| Bit errors, PRBS-7 at 400 Mb/s, CM 0.1 V to VDD − 0.1 V (bits) | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| Bit errors from EN rising, PRBS-7, CM 0.9 V (bits) | 0 | 0 |  |  |  |  | met |
+| Propagation delay, ±200 mV, CM 0.9 V (ns) | ≤ 1.5 | 1.260 | 1.382 | 1.410 | 1.124 | 1.281 | met |
+| Delay spread over CM and supply (ps) | ≤ 350 | 163 | 260 | 169 | 203 | 204 | met |
+| Pulse-width distortion, 1010, worse CM end (ps) | ≤ 150 | 13 | 40 | 39 | 50 | 23 | met |
+| Hysteresis over the trip common modes (mV) | 10 to 40 | 22.6 to 25.1 | 20.7 to 33.3 | 32.3 to 37.4 | 14.7 to 17.6 | 20.9 to 30.3 | met |
+| Worst trip point, largest of 30 samples (mV) | ≤ 45 | 26.5 | 35.2 | 35.0 | 20.7 | 28.6 | met |
+| Supply current, PRBS-7, worst CM (mA) | ≤ 1.4 | 1.072 |  |  |  |  | met |
+| Model delay against the transistors, ±100 mV (%) | ≤ 15 | 1.34 |  |  |  |  | met |
+| Bit errors at 600 Mb/s, CM ends (stretch, bits) | 0 | 0 |  |  |  |  | met |
+| Core hysteresis, piadif_core alone (mV) | ≥ 10 | 22.5 | 20.7 | 32.2 | 14.7 | 21.0 | met |
+| Least hysteresis of any of 30 samples (mV, own row) | ≥ 5 | 11.6 | 8.9 | 21.8 | 3.8 | 10.6 | missed at ff_cold |
 | Tail sum, least over largest over CM (own row) | ≥ 0.8 | 0.871 | 0.692 | 0.883 | 0.865 | 0.910 | missed at ss_cold |
-| Core hysteresis, piadif_core alone (mV) | ≥ 10 | 22.6 | 20.7 | 32.2 | 14.7 | 21.0 | met |
+| Enable time (ns, own row) | ≤ 200 | 113.7 | 131.2 | 96.2 | 126.2 | 106.2 | met |
+| Disabled VDD current (µA, own row) | ≤ 1 | 0.034 | 0.015 | 0.034 | 0.034 | 0.072 | met |
+| Bits read high with EN low, zeros read as ones after EN rises (own rows) | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | met |
 
 The planted faults are all caught in the same run: the tracking sources at 1:1 take hysteresis_min
 to 0 mV (no trip point at the top common mode), the missing standing current takes the
@@ -51,28 +55,21 @@ pulse-width distortion to 179 ps at ss_cold, and the PMOS finger on the wrong dr
 The core alone is 31.7 µm by 97.6 µm (3096 µm²), clean in DRC, and matches its schematic. In
 signoff/crossings.toml the hysteresis holds at the three crossings where the first circuit came
 close to 10 mV or missed it (least 12.8 mV, at ff, −40 °C, 1.6 V), and the tail sum misses at
-sf and fs at −40 °C (0.786 and 0.790).
+sf and fs at −40 °C (0.786 and 0.790). The run took 12.1 minutes of wall time, and its verdicts
+are SIGNOFF PASS for piadif_core and SIGNOFF OPEN for piadif and the crossings.
 
-The four enable rows are newer than that CI run: enable_time (at most 200 ns from EN rising to
-the first bit from which every bit is right), disabled_current (at most 1 µA), and
-disabled_output and enable_false_ones (no bit read high while EN is low, and no zero read as a one
-after EN rises). Runs of the enable bench with `signoff sim` at the five corners, on the drawn
-core, gave 96.2 ns to 131.2 ns, 0.015 µA to 0.072 µA and no wrong bit. Enable in `doc/` has the
-table.
-
-The 30 locked seeds flatter the least hysteresis at ff_cold: in a run of 300 samples there, outside
-CI, 10 parts keep less than 5 mV of hysteresis at some common mode, nearly all at the top one, and
-65 less than 10 mV. The worst trip point stays under 45 mV in all of 300 samples at ss_hot and at
-ff_cold (largest 41.7 mV). Matching and hysteresis in `doc/` has the records.
+Every row of the specification is met at every corner. Two of the project's own rows are open,
+and they stand in `signoff/pending`, which CI prints. The tail sum, the check of the dead band
+between the two tails at ss, −40 °C and 1.6 V, misses there and at the two cold crossings; a
+third attempt met it but is not in this release. The hysteresis floor misses at ff_cold, where
+one of the 30 locked samples keeps 3.8 mV: in 300 samples there, outside CI, 12 parts (4 %) keep
+less than 5 mV at some common mode. The worst trip point stays under 45 mV in all 900 samples of
+`make mismatch` at tt, ss_hot and ff_cold (largest 40.8 mV). The datasheet's Open items and the
+failure notes on the dead band and on the hysteresis floor have the attempts.
 
 The macro has no feedback amplifier and no self-biased block. IREF feeds the bias, and the replica
 stacks that set the cascode levels and the switch reference are open loop, so no stability or
 start-up row applies.
-
-Open items are listed in `signoff/pending`, and CI prints that list. The model's row stays open
-until the real-number model exists. The tail sum, the project's own check of the dead band
-between the two tails at ss, −40 °C and 1.6 V, is missed there and at the two cold crossings; the
-receiver meets every row of the specification at those corners all the same.
 
 ## Datasheet
 
@@ -155,8 +152,8 @@ the model row on the drawn core with no other bench running (the user time of it
 runs side by side). The
 trip bench runs 30 mismatch samples at each of five corners in sign-off, and
 each planted fault reruns its row at every corner. The whole CI run in a fresh clone, with the
-tests, the layout and the three configurations with their faults, took 11.6 minutes of wall time
-and 78 CPU minutes.
+tests, the model's testbench, the layout and the three configurations with their faults, took
+12.1 minutes of wall time on the 8 cores; its CPU time was not measured.
 
 The headroom and noise benches read devices of the core by name, which the extracted netlist
 renumbers, so they run with `--schematic` and no row holds them; sign-off lists them as not run.
@@ -236,8 +233,9 @@ failure met, with its cause and fix.
 
 ## Status
 
-Every block works at every locked corner with the core drawn and extracted. Three faults are
-planted: the tracking fold sources mirrored 1:1 instead of 4:1 (hysteresis_min), the output
-mirror's standing current left out (pwd), both patches of schematic blocks, and one finger of the
-PMOS pair on the other drain in the layout script (lvs). Not built yet: the real-number
-SystemVerilog model and its bench.
+Every block works at every locked corner with the core drawn and extracted, and the real-number
+model follows the transistors to within 1.4 % at tt. Three faults are planted: the tracking fold
+sources mirrored 1:1 instead of 4:1 (hysteresis_min), the output mirror's standing current left
+out (pwd), both patches of schematic blocks, and one finger of the PMOS pair on the other drain in
+the layout script (lvs). Open: the project's own rows tail_sum and hysteresis_floor, the layout
+of the four blocks other than the core, and failsafe detection of an open input.
