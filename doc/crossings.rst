@@ -70,4 +70,8 @@ the dead band between the two tails is widest, as it does at ss_cold. That row i
 
 signoff/crossings.toml keeps the cases for CI: hysteresis_min at fs, -40 C, 1.6 V and at both
 ff crossings at 1.6 V, and tail_sum at sf and fs at -40 C, all with the drawn core. The figures
-above come from one run of `make crossings` on the final cells.
+above come from one run of `make crossings` on the cells before the output hold was added to
+piadif_bias. The hold acts only in the first 100 ns to 130 ns after EN rises, so it does not move
+these figures, and the CI run of the released cells gave the same hysteresis and tail sum at the
+five crossing cases there. The enable bench with the hold ran at sf and fs at -40 C and at both
+ff crossings at 1.6 V (Enable).

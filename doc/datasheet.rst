@@ -637,7 +637,7 @@ that depends on the overdrive, how far the input has gone past the trip point:
 The delay counts from the moment the input crossed the trip point, and the overdrive is read
 again at every change of the input, so an input that is still ramping when it crosses gets the
 delay of the level it reaches. If the input goes back over the trip point before the delay has
-passed, OUT does not switch. The overdrive is floored at 0.1 mV. Each of the seven figures
+passed, OUT does not switch. The overdrive is floored at 0.1 mV. Each of the six figures
 :math:`V_{os}, V_{hys}, t_{0,r}, k_r, t_{0,f}, k_f` is given at three common modes, 0.1 V, 0.9 V
 and VDD − 0.1 V, and interpolated linearly between them, and held flat beyond the ends.
 
@@ -650,9 +650,9 @@ Fit
 
 The model bench (``model`` in signoff/piadif.toml, scripts/model_bench.py) runs at the corner that
 signoff gives it, on the same netlist as every other bench. It times single edges of the
-transistors at ±50 mV and ±200 mV at the three common modes (benches/model_edges.sp), and takes
-offset and hysteresis from the trip bench (benches/trip.sp) at the same corner. From the two
-amplitudes it solves :math:`t_0` and :math:`k` of each edge, after taking off the time that the
+transistors at ±50 mV, ±100 mV and ±200 mV at the three common modes (benches/model_edges.sp),
+and takes offset and hysteresis from the trip bench (benches/trip.sp) at the same corner. From
+the edges at ±50 mV and ±200 mV it solves :math:`t_0` and :math:`k` of each edge, after taking off the time that the
 bench's 250 ps input ramp needs from its zero crossing to the trip point. It then runs the model
 in Icarus (model/piadif_edges_tb.sv) with the same ramp at ±100 mV, an amplitude that the fit
 never used, and prints the largest difference from the transistors at the three common modes and

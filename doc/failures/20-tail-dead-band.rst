@@ -20,8 +20,8 @@ to it, because their output conductance at 0.1 V of VDS costs about 12% of the c
 Low-VT input devices
 --------------------
 
-Single-device DC sweeps (W = 10 um, 1 uA, body at source, |VDS| = 0.5 V, plain ngspice decks run
-by hand and not kept) give these gate voltages:
+Single-device DC sweeps (W = 10 um, 1 uA, body at source, 0.5 V between drain and source, plain
+ngspice decks run by hand and not kept) give these gate voltages:
 
 .. list-table::
    :header-rows: 1
