@@ -27,5 +27,5 @@ were not kept either. The benches in benches/ measure the design as it is now.
    16-enable-false-ones
    17-hold-inverter-leakage
    18-hold-timer-ratio
-   20-tail-dead-band
-   21-hysteresis-floor
+   19-tail-dead-band
+   20-hysteresis-floor
