@@ -187,7 +187,7 @@ extracted core in the receiver, with the other blocks on the schematic.
      - Fold sinks at L = 1 um (twenty times their area), fold sources at L = 0.35 um (twice
        their area), the fold source line cascoded so that it tracks the sink line, the latch at
        L = 0.4 um. The offset sigma is now 4 mV to 7 mV and the worst trip point of 30 samples
-       20.6 mV to 35.2 mV over the corners.
+       20.7 mV to 35.2 mV over the corners.
      - trip_point at every corner; the 300-sample runs at tt, ss_hot and ff_cold in Matching and
        hysteresis (largest 40.8 mV, none over 45 mV)
    * - R2

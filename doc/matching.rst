@@ -126,7 +126,7 @@ is at CM 0.8 V and at the top common mode.
      - 3.8
      - 7
      - 4.6, 6.2
-     - 20.6
+     - 20.7
    * - ff_hot
      - 20.9 to 30.3
      - 10.6
