@@ -60,7 +60,7 @@ module piadif #(
 
   // The overdrive is re-read at every input change, so a ramp that is still rising when the
   // input crosses gets the delay of its final level.
-  real vin, cm, upper, lower, overdrive;
+  real vin, cm, hysteresis, upper, lower, overdrive;
   logic side = 1'b0;        // decided side, 1 above the upper trip point
   logic pending = 1'b0;     // the input is past the trip point of the other side
   logic in_range;
@@ -76,9 +76,9 @@ module piadif #(
     vin = INP - INN;
     cm = 0.5 * (INP + INN);
     in_range = (cm >= CM_LOW - CM_MARGIN) && (cm <= CM_HIGH + CM_MARGIN);
-    upper = across(cm, OFFSET_LOW, OFFSET_MID, OFFSET_HIGH)
-          + 0.5 * across(cm, HYSTERESIS_LOW, HYSTERESIS_MID, HYSTERESIS_HIGH);
-    lower = upper - across(cm, HYSTERESIS_LOW, HYSTERESIS_MID, HYSTERESIS_HIGH);
+    hysteresis = across(cm, HYSTERESIS_LOW, HYSTERESIS_MID, HYSTERESIS_HIGH);
+    upper = across(cm, OFFSET_LOW, OFFSET_MID, OFFSET_HIGH) + 0.5 * hysteresis;
+    lower = upper - hysteresis;
     overdrive = side ? lower - vin : vin - upper;
 
     if (overdrive <= 0.0) begin
