@@ -8,20 +8,23 @@ xfold SP SN FN1 FN2 FP1 FP2 HA HB VBP VBPF VBN VBNF VCP VCN EN ENB VDD VSS piadi
 xout HA HB VBN HOLD OUT VDD VSS piadif_out
 
 * Wire loads between blocks; the core's own wiring comes from its extraction
+* The fold is taken to stand beside the core on the side of its straps, with the PMOS tail and
+* switch level with the PMOS pair, the fold sources and sinks level with the NMOS pair, and the
+* PMOS cascodes and bleeds level with the latch. Routes are 0.18 fF/um.
 CINP INP VSS 8f   $ 50 um from pad to both pairs
 CINN INN VSS 8f
-CFN1 FN1 VSS 10f  $ 60 um, core to fold
-CFN2 FN2 VSS 10f
-CFP1 FP1 VSS 10f
-CFP2 FP2 VSS 10f
-CHA HA VSS 8f     $ 40 um, fold cascodes to core and output mirror
-CHB HB VSS 8f
+CFN1 FN1 VSS 14f  $ 80 um, strap to the fold sources, tracking sources and NMOS cascodes, and down to the PMOS cascodes
+CFN2 FN2 VSS 14f
+CFP1 FP1 VSS 9f   $ 50 um, PMOS pair to the fold sinks and NMOS cascodes
+CFP2 FP2 VSS 9f
+CHA HA VSS 9f     $ 50 um, latch to the PMOS cascodes and bleeds, and on to the output mirror
+CHB HB VSS 9f
 * The core's extraction gives both well junctions as area capacitance at 0.12 fF/um2: the PMOS
 * pair's n-well to the substrate (SP to VSS, 375 um2, 45 fF) and the isolated p-well to the deep
 * n-well (SN to VDD, 919 um2, 110 fF). It gives no perimeter part for either, so only the wires
 * to the fold stay here.
-CSP SP VSS 10f    $ 60 um, core to PMOS tail and switch
-CSN SN VSS 10f    $ 60 um, core to NMOS tail
+CSP SP VSS 13f    $ 70 um, core along the 16 fingers of the PMOS tail and the 40 of the switch
+CSN SN VSS 9f     $ 50 um, core to the NMOS tail
 COUT OUT VSS 5f   $ 30 um to the flip-flop
 CHOLD HOLD VSS 10f $ 60 um, bias to the output gate
 

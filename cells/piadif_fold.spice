@@ -45,4 +45,11 @@ XMCT TRK EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2
 XMCR VREF EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMCS SWD ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* Wire loads, for a fold of about 40 um by 100 um beside the core
+CSWD SWD VSS 7f   $ 40 um, switch drains to the gates of the NMOS tail and its copies
+CTRK TRK VSS 7f   $ 40 um, tracking diode to the gates of both tracking sources
+CZT ZT VSS 2f     $ 10 um
+CVREF VREF VSS 7f $ 40 um, reference to the 40 gate fingers of the switch
+CRG RG VSS 2.5f   $ 15 um, replica to the reference resistor
+
 .ends piadif_fold

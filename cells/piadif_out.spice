@@ -20,4 +20,10 @@ XMGP2 OUT ENB NG VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=
 XMGN1 OUT X1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMGN2 OUT ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* Wire loads, for a block of about 15 um by 20 um
+COB OB VSS 3.5f   $ 20 um, mirror diode to both PMOS gates and the standing-current sink
+COX OX VSS 3.5f   $ 20 um, mirror output, clamp and inverter gates
+CX1 X1 VSS 2.5f   $ 15 um, inverter to the output gate
+CNG NG VSS 2f     $ 10 um, between the stacked PMOS
+
 .ends piadif_out
