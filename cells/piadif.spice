@@ -23,8 +23,8 @@ CHB HB VSS 9f
 * pair's n-well to the substrate (SP to VSS, 375 um2, 45 fF) and the isolated p-well to the deep
 * n-well (SN to VDD, 919 um2, 110 fF). It gives no perimeter part for either, so only the wires
 * to the fold stay here.
-CSP SP VSS 13f    $ 70 um, core along the 16 fingers of the PMOS tail and the 40 of the switch
-CSN SN VSS 9f     $ 50 um, core to the NMOS tail
+CSP SP VSS 15f    $ 80 um, core along the 32 fingers of the PMOS tail and the 40 of the switch
+CSN SN VSS 11f    $ 60 um, core along the 16 fingers of the NMOS tail
 COUT OUT VSS 5f   $ 30 um to the flip-flop
 CHOLD HOLD VSS 10f $ 60 um, bias to the output gate
 

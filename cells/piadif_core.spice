@@ -10,8 +10,8 @@ XRS1 SN1 SN sky130_fd_pr__res_generic_po w=1 l=8  $ 385 Ohm, gm R near 0.7
 XRS2 SN2 SN sky130_fd_pr__res_generic_po w=1 l=8
 
 * PMOS pair, own n-well tied to SP
-XMP1 FP1 INP SP SP sky130_fd_pr__pfet_01v8 W=100 L=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5  $ same size as the NMOS pair
-XMP2 FP2 INN SP SP sky130_fd_pr__pfet_01v8 W=100 L=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
+XMP1 FP1 INP SP SP sky130_fd_pr__pfet_01v8 W=200 L=0.15 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4  $ twice the NMOS pair, for about 35 mV less VSG at ss, -40 C
+XMP2 FP2 INN SP SP sky130_fd_pr__pfet_01v8 W=200 L=0.15 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4
 
 * Hysteresis load
 * L = 0.4 um at about 0.25 V of overdrive: a VT step moves the trip current a third as much as

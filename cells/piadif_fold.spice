@@ -1,8 +1,13 @@
 * Piadif fold: tails, tail-current switch, fold sources, sinks and cascodes
 .subckt piadif_fold SP SN FN1 FN2 FP1 FP2 HA HB VBP VBPF VBN VBNF VCP VCN EN ENB VDD VSS
 
-* PMOS tail
-XMPT SP VBP VDD VDD sky130_fd_pr__pfet_01v8 W=320 L=0.5 nf=16 ad=46.4 as=52.2 pd=324.6 ps=365.2  $ 16 units of the 10 uA source, I_T = 160 uA, VDSsat near 0.1 V
+* PMOS tail, from its own diode
+* L = 1 um, so the tail loses 7% of its current over common mode instead of 12%. Its gate is
+* 3.7 pF, so the diode runs at half the tail current, eight VBN units: from one unit, VBT took
+* over 200 ns to settle after EN rose and the first bits after the output hold were wrong.
+XMPT SP VBT VDD VDD sky130_fd_pr__pfet_01v8 W=640 L=1 nf=32 ad=92.8 as=98.6 pd=649.28 ps=689.86  $ I_T = 160 uA, VDSsat near 0.1 V
+XMTD VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 W=320 L=1 nf=16 ad=46.4 as=52.2 pd=324.64 ps=365.22
+XMTS VBT VBN VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9  $ eight 10 uA units
 
 * Switch reference, a replica of the PMOS pair's upper limit
 XMREP RG RG VDD VDD sky130_fd_pr__pfet_01v8 W=25 L=0.15 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74  $ switch density at I_T, so VSG matches the switch
@@ -11,12 +16,12 @@ XMRS VREF VBN VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=
 
 * Tail-current switch and NMOS tail
 XMSW SWD VREF SP SP sky130_fd_pr__pfet_01v8 W=400 L=0.15 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2  $ as wide as both PMOS inputs, so the hand-over is centred on VREF
-XMSWD SWD SWD VSS VSS sky130_fd_pr__nfet_01v8 W=80 L=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9  $ switch current, 0 to I_T
-XMNT SN SWD VSS VSS sky130_fd_pr__nfet_01v8 W=80 L=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9  $ NMOS tail, 1:1 copy
+XMSWD SWD SWD VSS VSS sky130_fd_pr__nfet_01v8 W=160 L=1 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22  $ switch current, 0 to I_T
+XMNT SN SWD VSS VSS sky130_fd_pr__nfet_01v8 W=160 L=1 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22  $ NMOS tail, 1:1 copy; L = 1 um so it follows the switch from 0.1 V of VDS
 
 * Fold current that tracks the NMOS tail
 * The diode sits under a replica of the fold cascode, as in the bias lines.
-XMTR TRK SWD VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16  $ quarter copy, 40 uA at most
+XMTR TRK SWD VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74  $ quarter copy, 40 uA at most
 XMPTC TRK VCP ZT VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XMPTRD ZT TRK VDD VDD sky130_fd_pr__pfet_01v8 W=18 L=0.5 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16
 XMPTR1 FN1 TRK VDD VDD sky130_fd_pr__pfet_01v8 W=72 L=0.5 nf=8 ad=10.44 as=13.05 pd=74.32 ps=92.9  $ four times back, one whole NMOS tail into each fold node; L = 0.5 um for matching
@@ -44,6 +49,7 @@ XMBB HB VBN VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10
 XMCT TRK EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMCR VREF EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMCS SWD ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCB VBT EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Wire loads, for a fold of about 40 um by 100 um beside the core
 CSWD SWD VSS 7f   $ 40 um, switch drains to the gates of the NMOS tail and its copies
@@ -51,5 +57,6 @@ CTRK TRK VSS 7f   $ 40 um, tracking diode to the gates of both tracking sources
 CZT ZT VSS 2f     $ 10 um
 CVREF VREF VSS 7f $ 40 um, reference to the 40 gate fingers of the switch
 CRG RG VSS 2.5f   $ 15 um, replica to the reference resistor
+CVBT VBT VSS 5f   $ 30 um, tail diode to the 32 gate fingers of the tail
 
 .ends piadif_fold

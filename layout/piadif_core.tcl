@@ -3,7 +3,7 @@
 # Device sizes: finger width and length in um, fingers per device. The diode is XMDA and
 # XMDB, the cross-coupled device XMXA and XMXB.
 set nmos_pair {width 10 length 0.15 fingers 10}
-set pmos_pair {width 10 length 0.15 fingers 10}
+set pmos_pair {width 10 length 0.15 fingers 20}
 set diode {width 1.6 length 0.4 fingers 2}
 set cross {width 1.97 length 0.4 fingers 2}
 set resistor {width 1 length 8}
