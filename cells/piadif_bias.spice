@@ -23,25 +23,30 @@ XMB2 VBP BIAS1 S2 VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd
 XME2 S2 EN L2 VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 * Master PMOS line, 40 uA at code 2
-XMPM VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 W=80 L=0.5 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.7  $ four 10 uA units of 20/0.5
+* Units of 40/1 throughout, so the copies keep their ratio when their VSD differs from the
+* master's (VDD - VBN is 0.9 V to 1.3 V against the master's 1 V).
+XMPM VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 W=160 L=1 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9  $ four 10 uA units
 
 * NMOS sink line
-XMPN VBN VBP VDD VDD sky130_fd_pr__pfet_01v8 W=40 L=0.5 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
+XMPN VBN VBP VDD VDD sky130_fd_pr__pfet_01v8 W=80 L=1 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74
 XMNB VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16  $ two 10 uA units of 5/0.5
 
 * Fold source and sink lines, 18 uA and 20 uA
 * Each diode is one finger of its fold devices and sits under a replica of the fold cascode, so it
-* sees the same VDS and the short-channel mirrors keep their ratio.
+* sees the same VDS and the short-channel mirrors keep their ratio. The sink line is a copy of the
+* source line, so the 20 uA between the fold sources and sinks no longer depends on two lines
+* agreeing to 1% (they had drifted 4% apart between corners).
 XMNPF NPF VBN VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XMNPC VBPF VCN NPF VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ cascode, so the line does not follow VBPF from corner to corner
 XMPFC VBPF VCP ZP VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPFD ZP VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=9.45 L=0.35 nf=1 ad=2.7405 as=2.7405 pd=19.48 ps=19.48  $ one finger of the fold sources
-XMPNF VBNF VBP VDD VDD sky130_fd_pr__pfet_01v8 W=40 L=0.5 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
+XMPFD2 ZP2 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=10.4 L=0.35 nf=1 ad=3.016 as=3.016 pd=21.38 ps=21.38  $ 1.1 fingers, so the sinks carry 11/12 of the sources
+XMPFC2 VBNF VCP ZP2 VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMNFC VBNF VCN ZN VSS sky130_fd_pr__nfet_01v8 W=3.6 L=0.15 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
 XMNFD ZN VBNF VSS VSS sky130_fd_pr__nfet_01v8 W=7.2 L=1 nf=1 ad=2.088 as=2.088 pd=14.98 ps=14.98  $ one finger of the fold sinks
 
 * Cascode gates
-XMPCN VCN VBP VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMPCN VCN VBP VDD VDD sky130_fd_pr__pfet_01v8 W=40 L=1 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
 XMNCT VCN VCN XN VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ replica of the NMOS cascodes at their mean density
 XMNCR XN VCN VSS VSS sky130_fd_pr__nfet_01v8 W=0.7 L=1 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98  $ in triode, sets FP near 0.25 V
 XMNCP VCP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58

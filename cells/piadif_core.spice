@@ -6,8 +6,8 @@
 * as large, so both tails can carry the whole I_T for the same large-signal current.
 XMN1 FN1 INP SN1 SN sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5  $ 0.4 uA/um when the tails share; wider adds Cgd kick to the fold nodes
 XMN2 FN2 INN SN2 SN sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5  $ sigma(VT) 0.9 mV at this area
-XRS1 SN1 SN sky130_fd_pr__res_generic_po w=1 l=8  $ 385 Ohm, gm R near 0.7
-XRS2 SN2 SN sky130_fd_pr__res_generic_po w=1 l=8
+XRS1 SN1 SN sky130_fd_pr__res_generic_po w=1 l=6  $ 289 Ohm, so the NMOS pair meets the PMOS pair near the hand-over
+XRS2 SN2 SN sky130_fd_pr__res_generic_po w=1 l=6
 
 * PMOS pair, own n-well tied to SP
 XMP1 FP1 INP SP SP sky130_fd_pr__pfet_01v8 W=200 L=0.15 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4  $ twice the NMOS pair, for about 35 mV less VSG at ss, -40 C
@@ -18,7 +18,7 @@ XMP2 FP2 INN SP SP sky130_fd_pr__pfet_01v8 W=200 L=0.15 nf=20 ad=29 as=31.9 pd=2
 * at L = 0.15 um, and the gates add less to HA and HB than a longer L would.
 XMDA HA HA VSS VSS sky130_fd_pr__nfet_01v8 W=3.2 L=0.4 nf=2 ad=0.464 as=0.928 pd=3.78 ps=7.56  $ diode, two 1.6 um fingers, about 110 uA at full steer
 XMDB HB HB VSS VSS sky130_fd_pr__nfet_01v8 W=3.2 L=0.4 nf=2 ad=0.464 as=0.928 pd=3.78 ps=7.56
-XMXA HA HB VSS VSS sky130_fd_pr__nfet_01v8 W=3.94 L=0.4 nf=2 ad=0.5713 as=1.1426 pd=4.52 ps=9.04  $ cross-coupled, 1.23 times the diode for about 23 mV of hysteresis at tt
-XMXB HB HA VSS VSS sky130_fd_pr__nfet_01v8 W=3.94 L=0.4 nf=2 ad=0.5713 as=1.1426 pd=4.52 ps=9.04
+XMXA HA HB VSS VSS sky130_fd_pr__nfet_01v8 W=4.2 L=0.4 nf=2 ad=0.609 as=1.218 pd=4.78 ps=9.56  $ cross-coupled, 1.31 times the diode for about 28 mV of hysteresis at tt
+XMXB HB HA VSS VSS sky130_fd_pr__nfet_01v8 W=4.2 L=0.4 nf=2 ad=0.609 as=1.218 pd=4.78 ps=9.56
 
 .ends piadif_core

@@ -1,13 +1,11 @@
 * Piadif fold: tails, tail-current switch, fold sources, sinks and cascodes
 .subckt piadif_fold SP SN FN1 FN2 FP1 FP2 HA HB VBP VBPF VBN VBNF VCP VCN EN ENB VDD VSS
 
-* PMOS tail, from its own diode
-* L = 1 um, so the tail loses 7% of its current over common mode instead of 12%. Its gate is
-* 3.7 pF, so the diode runs at half the tail current, eight VBN units: from one unit, VBT took
-* over 200 ns to settle after EN rose and the first bits after the output hold were wrong.
-XMPT SP VBT VDD VDD sky130_fd_pr__pfet_01v8 W=640 L=1 nf=32 ad=92.8 as=98.6 pd=649.28 ps=689.86  $ I_T = 160 uA, VDSsat near 0.1 V
-XMTD VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 W=320 L=1 nf=16 ad=46.4 as=52.2 pd=324.64 ps=365.22
-XMTS VBT VBN VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9  $ eight 10 uA units
+* PMOS tail
+* L = 1 um, so the tail loses 7% of its current over common mode instead of 12%. It mirrors the
+* master line directly, because every mirror between IREF and the tail moves I_T, and with it the
+* standing current in the latch, from corner to corner (a diode fed from VBN gave 146 uA to 174 uA).
+XMPT SP VBP VDD VDD sky130_fd_pr__pfet_01v8 W=640 L=1 nf=32 ad=92.8 as=98.6 pd=649.28 ps=689.86  $ 16 units of 40/1, I_T = 160 uA, VDSsat near 0.1 V
 
 * Switch reference, a replica of the PMOS pair's upper limit
 XMREP RG RG VDD VDD sky130_fd_pr__pfet_01v8 W=25 L=0.15 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74  $ switch density at I_T, so VSG matches the switch
@@ -16,12 +14,16 @@ XMRS VREF VBN VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=
 
 * Tail-current switch and NMOS tail
 XMSW SWD VREF SP SP sky130_fd_pr__pfet_01v8 W=400 L=0.15 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2  $ as wide as both PMOS inputs, so the hand-over is centred on VREF
-XMSWD SWD SWD VSS VSS sky130_fd_pr__nfet_01v8 W=160 L=1 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22  $ switch current, 0 to I_T
-XMNT SN SWD VSS VSS sky130_fd_pr__nfet_01v8 W=160 L=1 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22  $ NMOS tail, 1:1 copy; L = 1 um so it follows the switch from 0.1 V of VDS
+* The switch diode and the tracking copy sit under cascodes on VCN, so both see the same low VDS
+* whatever VDD and TRK do. The tail is 8% narrower for the diode's lower VDS.
+XMSWC SWD VCN SWX VSS sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+XMSWD SWX SWD VSS VSS sky130_fd_pr__nfet_01v8 W=160 L=1 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22  $ switch current, 0 to I_T
+XMNT SN SWD VSS VSS sky130_fd_pr__nfet_01v8 W=148 L=1 nf=16 ad=21.46 as=24.1425 pd=152.64 ps=171.72  $ NMOS tail; L = 1 um so it follows the switch from 0.1 V of VDS
 
 * Fold current that tracks the NMOS tail
 * The diode sits under a replica of the fold cascode, as in the bias lines.
-XMTR TRK SWD VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74  $ quarter copy, 40 uA at most
+XMTRC TRK VCN TRC VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMTR TRC SWD VSS VSS sky130_fd_pr__nfet_01v8 W=41.6 L=1 nf=4 ad=6.032 as=9.048 pd=42.76 ps=64.14  $ quarter copy and 4%, which makes up the PMOS tail's loss at the top common mode
 XMPTC TRK VCP ZT VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XMPTRD ZT TRK VDD VDD sky130_fd_pr__pfet_01v8 W=18 L=0.5 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16
 XMPTR1 FN1 TRK VDD VDD sky130_fd_pr__pfet_01v8 W=72 L=0.5 nf=8 ad=10.44 as=13.05 pd=74.32 ps=92.9  $ four times back, one whole NMOS tail into each fold node; L = 0.5 um for matching
@@ -40,16 +42,20 @@ XMNC1 FN1 VCN FP1 VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=2 ad=2.9 as=5.8 pd=
 XMNC2 FN2 VCN FP2 VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
 * Latch bleed
-* One 10 uA unit on each latch node takes part of the standing current past the latch, so the
-* cross-coupled pair can be stronger for the same hysteresis.
-XMBA HA VBN VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMBB HB VBN VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* The hysteresis is the latch's trip current over the input transconductance, which falls as the
+* temperature rises and as the poly resistance falls. The bleed takes 20 uA less VBL/RBL from a
+* diode, and VBL/RBL is a VGS over a poly resistor, which grows when cold and at low res, so the
+* latch keeps more of its standing current exactly where the transconductance is high.
+XMBA HA VBL VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 3.2 times the line, 32 uA at tt
+XMBB HB VBL VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMBS VBL VBP VDD VDD sky130_fd_pr__pfet_01v8 W=80 L=1 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74  $ two units, 20 uA
+XRBL VBL VSS sky130_fd_pr__res_generic_po w=0.5 l=518  $ 50 kOhm, about 10 uA at tt
+XMBL VBL VBL VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ one VBN unit, so the bleeds see the line's density
 
 * Enable clamps
 XMCT TRK EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMCR VREF EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMCS SWD ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMCB VBT EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Wire loads, for a fold of about 40 um by 100 um beside the core
 CSWD SWD VSS 7f   $ 40 um, switch drains to the gates of the NMOS tail and its copies
@@ -57,6 +63,6 @@ CTRK TRK VSS 7f   $ 40 um, tracking diode to the gates of both tracking sources
 CZT ZT VSS 2f     $ 10 um
 CVREF VREF VSS 7f $ 40 um, reference to the 40 gate fingers of the switch
 CRG RG VSS 2.5f   $ 15 um, replica to the reference resistor
-CVBT VBT VSS 5f   $ 30 um, tail diode to the 32 gate fingers of the tail
+CVBL VBL VSS 3f   $ 20 um, bleed line to both bleeds
 
 .ends piadif_fold
