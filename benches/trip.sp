@@ -12,7 +12,9 @@ VEN en 0 {vsup}
 VPAT pattern 0 PWL(0 -0.12)
 
 .control
-set modes = ( 0.1 0.6 0.7 0.8 0.9 $&top )
+* The extremes over the corners lie at the ends, in the hand-over and just above it
+let upper = top - 0.2
+set modes = ( 0.1 0.6 0.8 0.9 1.0 1.2 1.4 $&upper $&top )
 .include trip.inc
 .endc
 .end
