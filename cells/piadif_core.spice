@@ -14,11 +14,11 @@ XMP1 FP1 INP SP SP sky130_fd_pr__pfet_01v8 W=200 L=0.15 nf=20 ad=29 as=31.9 pd=2
 XMP2 FP2 INN SP SP sky130_fd_pr__pfet_01v8 W=200 L=0.15 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4
 
 * Hysteresis load
-* L = 0.4 um at about 0.25 V of overdrive: a VT step moves the trip current a third as much as
-* at L = 0.15 um, and the gates add less to HA and HB than a longer L would.
-XMDA HA HA VSS VSS sky130_fd_pr__nfet_01v8 W=3.2 L=0.4 nf=2 ad=0.464 as=0.928 pd=3.78 ps=7.56  $ diode, two 1.6 um fingers, about 110 uA at full steer
-XMDB HB HB VSS VSS sky130_fd_pr__nfet_01v8 W=3.2 L=0.4 nf=2 ad=0.464 as=0.928 pd=3.78 ps=7.56
-XMXA HA HB VSS VSS sky130_fd_pr__nfet_01v8 W=4.2 L=0.4 nf=2 ad=0.609 as=1.218 pd=4.78 ps=9.56  $ cross-coupled, 1.31 times the diode for about 28 mV of hysteresis at tt
-XMXB HB HA VSS VSS sky130_fd_pr__nfet_01v8 W=4.2 L=0.4 nf=2 ad=0.609 as=1.218 pd=4.78 ps=9.56
+* L = 0.3 um at about 0.25 V of overdrive: a VT step moves the trip current half as much as at
+* L = 0.15 um, and the gates add little to HA and HB, whose capacitance sets most of the delay.
+XMDA HA HA VSS VSS sky130_fd_pr__nfet_01v8 W=2.4 L=0.3 nf=2 ad=0.348 as=0.696 pd=2.98 ps=5.96  $ diode, two 1.2 um fingers
+XMDB HB HB VSS VSS sky130_fd_pr__nfet_01v8 W=2.4 L=0.3 nf=2 ad=0.348 as=0.696 pd=2.98 ps=5.96
+XMXA HA HB VSS VSS sky130_fd_pr__nfet_01v8 W=3.16 L=0.3 nf=2 ad=0.4582 as=0.9164 pd=3.74 ps=7.48  $ cross-coupled, 1.32 times the diode
+XMXB HB HA VSS VSS sky130_fd_pr__nfet_01v8 W=3.16 L=0.3 nf=2 ad=0.4582 as=0.9164 pd=3.74 ps=7.48
 
 .ends piadif_core

@@ -46,11 +46,11 @@ XMNC2 FN2 VCN FP2 VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=2 ad=2.9 as=5.8 pd=
 * temperature rises and as the poly resistance falls. The bleed takes 20 uA less VBL/RBL from a
 * diode, and VBL/RBL is a VGS over a poly resistor, which grows when cold and at low res, so the
 * latch keeps more of its standing current exactly where the transconductance is high.
-XMBA HA VBL VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 3.2 times the line, 32 uA at tt
-XMBB HB VBL VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMBA HA VBL VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.25 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 3.2 times the line, 32 uA at tt
+XMBB HB VBL VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.25 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMBS VBL VBP VDD VDD sky130_fd_pr__pfet_01v8 W=80 L=1 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74  $ two units, 20 uA
 XRBL VBL VSS sky130_fd_pr__res_generic_po w=0.5 l=518  $ 50 kOhm, about 10 uA at tt
-XMBL VBL VBL VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ one VBN unit, so the bleeds see the line's density
+XMBL VBL VBL VSS VSS sky130_fd_pr__nfet_01v8 W=2.5 L=0.25 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ short, so the bleeds add little to HA and HB
 
 * Enable clamps
 XMCT TRK EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

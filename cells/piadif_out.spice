@@ -5,8 +5,8 @@
 * OX rises through one more mirror than it falls, so the two paths are balanced by the PMOS mirror's
 * L and ratio and by the standing current in its diode. Recheck the pwd bench at every corner after
 * changing any of them or the latch diodes.
-XMOB OB HB VSS VSS sky130_fd_pr__nfet_01v8 W=1.6 L=0.4 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78  $ one finger of the latch diode, so W/nf and L follow XMDB
-XMOA OX HA VSS VSS sky130_fd_pr__nfet_01v8 W=1.6 L=0.4 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78  $ same as XMOB
+XMOB OB HB VSS VSS sky130_fd_pr__nfet_01v8 W=1.2 L=0.3 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ one finger of the latch diode, so W/nf and L follow XMDB
+XMOA OX HA VSS VSS sky130_fd_pr__nfet_01v8 W=1.2 L=0.3 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ same as XMOB
 XMOK OB VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4.5 L=0.5 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58  $ about 8 uA, sets the balance when cold
 XMPOB OB OB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.25 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ L = 0.25 um, because at 0.15 um XMPOA at low OX carried over three times the diode current
 XMPOA OX OB VDD VDD sky130_fd_pr__pfet_01v8 W=2.75 L=0.25 nf=2 ad=0.3987 as=0.7975 pd=3.33 ps=6.66  $ 0.7 of the diode, the width that centres the pulse-width distortion

@@ -4,8 +4,8 @@
 # XMDB, the cross-coupled device XMXA and XMXB.
 set nmos_pair {width 10 length 0.15 fingers 10}
 set pmos_pair {width 10 length 0.15 fingers 20}
-set diode {width 1.6 length 0.4 fingers 2}
-set cross {width 2.1 length 0.4 fingers 2}
+set diode {width 1.2 length 0.3 fingers 2}
+set cross {width 1.58 length 0.3 fingers 2}
 set resistor {width 1 length 6}
 
 # Routing in um
