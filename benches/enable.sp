@@ -6,6 +6,10 @@
 .option method=gear
 
 VCM cm 0 0.9
+
+* VSS as a node, for the rails check
+VSSREAD vss 0 0
+
 VEN en 0 PWL(0 0 20n 0 20.1n {vsup})
 
 * The lane sends PRBS-7 while RUN is 1 and a steady one while RUN is 0.
@@ -29,6 +33,69 @@ let clockhigh = 0.5 * bit - 50p
 let level = supply - 0.1
 set grid = ( 0.1 0.9 $&level )
 
+* Every node of the macro, checked against the rails
+set nets = (
++ bias0 bias1 ct en inn inp iref out xdut.enb xdut.fn1 xdut.fn2 xdut.fp1 xdut.fp2 xdut.ha xdut.hb
++ xdut.hold xdut.sn xdut.sp xdut.vbn xdut.vbnf xdut.vbp xdut.vbpf xdut.vcn xdut.vcp xdut.xbias.l0
++ xdut.xbias.l1 xdut.xbias.l2 xdut.xbias.nl0 xdut.xbias.nl1 xdut.xbias.nl2 xdut.xbias.npf
++ xdut.xbias.nr xdut.xbias.s1 xdut.xbias.s2 xdut.xbias.t xdut.xbias.tb xdut.xbias.xn xdut.xbias.yp
++ xdut.xbias.zn xdut.xbias.zp xdut.xcore.sn1 xdut.xcore.sn2 xdut.xfold.rg xdut.xfold.swd
++ xdut.xfold.trk xdut.xfold.vref xdut.xfold.zt xdut.xout.ng xdut.xout.ob xdut.xout.ox xdut.xout.x1
++ )
+
+* Terminal nodes of every device, two by two, from the schematics (the extracted core has the
+* same nets). The rails are the nodes vdd and vss.
+set pairs = (
+* Input core
++ inn xdut.fn2  inn xdut.fp2  inn xdut.sn  inn xdut.sp  inn xdut.xcore.sn2  inp xdut.fn1
++ inp xdut.fp1  inp xdut.sn  inp xdut.sp  inp xdut.xcore.sn1  vss xdut.ha  vss xdut.hb
++ xdut.fn1 xdut.sn  xdut.fn1 xdut.xcore.sn1  xdut.fn2 xdut.sn  xdut.fn2 xdut.xcore.sn2
++ xdut.fp1 xdut.sp  xdut.fp2 xdut.sp  xdut.ha xdut.hb  xdut.sn xdut.xcore.sn1
++ xdut.sn xdut.xcore.sn2
+* Fold
++ en vdd  en xdut.xfold.trk  en xdut.xfold.vref  en xdut.xfold.zt  vdd vss  vdd xdut.fn1
++ vdd xdut.fn2  vdd xdut.ha  vdd xdut.hb  vdd xdut.sp  vdd xdut.vbp  vdd xdut.vbpf  vdd xdut.vcp
++ vdd xdut.xfold.rg  vdd xdut.xfold.trk  vdd xdut.xfold.vref  vdd xdut.xfold.zt  vss xdut.enb
++ vss xdut.fn1  vss xdut.fn2  vss xdut.fp1  vss xdut.fp2  vss xdut.sn  vss xdut.vbn  vss xdut.vbnf
++ vss xdut.vbp  vss xdut.vcn  vss xdut.xfold.swd  vss xdut.xfold.trk  vss xdut.xfold.vref
++ xdut.enb xdut.xfold.swd  xdut.fn1 xdut.fp1  xdut.fn1 xdut.ha  xdut.fn1 xdut.vbpf
++ xdut.fn1 xdut.vcn  xdut.fn1 xdut.vcp  xdut.fn1 xdut.xfold.trk  xdut.fn2 xdut.fp2
++ xdut.fn2 xdut.hb  xdut.fn2 xdut.vbpf  xdut.fn2 xdut.vcn  xdut.fn2 xdut.vcp
++ xdut.fn2 xdut.xfold.trk  xdut.fp1 xdut.vbnf  xdut.fp1 xdut.vcn  xdut.fp2 xdut.vbnf
++ xdut.fp2 xdut.vcn  xdut.ha xdut.vbn  xdut.ha xdut.vcp  xdut.hb xdut.vbn  xdut.hb xdut.vcp
++ xdut.sn xdut.xfold.swd  xdut.sp xdut.vbp  xdut.sp xdut.xfold.swd  xdut.sp xdut.xfold.vref
++ xdut.vbn xdut.xfold.vref  xdut.vbp xdut.xfold.vref  xdut.vcp xdut.xfold.trk
++ xdut.vcp xdut.xfold.zt  xdut.xfold.rg xdut.xfold.vref  xdut.xfold.swd xdut.xfold.trk
++ xdut.xfold.swd xdut.xfold.vref  xdut.xfold.trk xdut.xfold.zt
+* Bias
++ bias0 vss  bias0 xdut.vbp  bias0 xdut.xbias.s1  bias1 vss  bias1 xdut.vbp  bias1 xdut.xbias.s2
++ en vss  en xdut.enb  en xdut.vbp  en xdut.vbpf  en xdut.vcp  en xdut.xbias.l0  en xdut.xbias.l1
++ en xdut.xbias.l2  en xdut.xbias.s1  en xdut.xbias.s2  en xdut.xbias.t  iref vss
++ iref xdut.xbias.l0  iref xdut.xbias.l1  iref xdut.xbias.l2  iref xdut.xbias.nl0
++ iref xdut.xbias.nl1  iref xdut.xbias.nl2  iref xdut.xbias.nr  vdd xdut.enb  vdd xdut.hold
++ vdd xdut.vbn  vdd xdut.vbnf  vdd xdut.vcn  vdd xdut.xbias.t  vdd xdut.xbias.tb  vdd xdut.xbias.yp
++ vdd xdut.xbias.zp  vss xdut.hold  vss xdut.vbpf  vss xdut.vcp  vss xdut.xbias.l0
++ vss xdut.xbias.l1  vss xdut.xbias.l2  vss xdut.xbias.nl0  vss xdut.xbias.nl1  vss xdut.xbias.nl2
++ vss xdut.xbias.npf  vss xdut.xbias.nr  vss xdut.xbias.s1  vss xdut.xbias.s2  vss xdut.xbias.t
++ vss xdut.xbias.tb  vss xdut.xbias.xn  vss xdut.xbias.zn  xdut.enb xdut.vbn  xdut.enb xdut.vbnf
++ xdut.enb xdut.vcn  xdut.enb xdut.xbias.zn  xdut.hold xdut.xbias.tb  xdut.vbn xdut.vbp
++ xdut.vbn xdut.vcp  xdut.vbn xdut.xbias.npf  xdut.vbn xdut.xbias.t  xdut.vbnf xdut.vbp
++ xdut.vbnf xdut.vcn  xdut.vbnf xdut.xbias.zn  xdut.vbp xdut.vcn  xdut.vbp xdut.xbias.l0
++ xdut.vbp xdut.xbias.s1  xdut.vbp xdut.xbias.s2  xdut.vbpf xdut.vcn  xdut.vbpf xdut.vcp
++ xdut.vbpf xdut.xbias.npf  xdut.vbpf xdut.xbias.zp  xdut.vcn xdut.xbias.npf
++ xdut.vcn xdut.xbias.xn  xdut.vcn xdut.xbias.zn  xdut.vcp xdut.xbias.yp  xdut.vcp xdut.xbias.zp
++ xdut.xbias.l0 xdut.xbias.nl0  xdut.xbias.l1 xdut.xbias.nl1  xdut.xbias.l1 xdut.xbias.s1
++ xdut.xbias.l2 xdut.xbias.nl2  xdut.xbias.l2 xdut.xbias.s2  xdut.xbias.t xdut.xbias.tb
+* Output
++ out vdd  out vss  out xdut.hold  out xdut.xout.ng  out xdut.xout.x1  vdd xdut.xout.ng
++ vdd xdut.xout.ob  vdd xdut.xout.ox  vdd xdut.xout.x1  vss xdut.xout.ob  vss xdut.xout.ox
++ vss xdut.xout.x1  xdut.ha xdut.xout.ox  xdut.hb xdut.xout.ob  xdut.hold xdut.xout.ng
++ xdut.hold xdut.xout.ox  xdut.vbn xdut.xout.ob  xdut.xout.ng xdut.xout.x1
++ xdut.xout.ob xdut.xout.ox  xdut.xout.ox xdut.xout.x1
+* Termination
++ ct inn  ct inp
++ )
+
 * Source scaled by the termination, once, as the poly termination has no voltage coefficient
 save v(inp) v(inn) v(srcp)
 .include termination.inc
@@ -39,17 +106,33 @@ set worstspurious = 0
 set worstdisabled = 0
 set worstsettle = 0
 set worstout = 0
+set worstover = 0
+set worstunder = 0
+set worststress = 0
 foreach cm $grid
   echo
   echo Common mode $cm V
 
   * EN rises at 20 ns under PRBS-7
-  save v(inp) v(inn) v(out) v(en)
+  save v(inp) v(inn) v(out) v(en) $nets vdd vss
   alter vcm dc = $cm
   alter vrun dc = 1
   alter @ven[pwl] = [ 0 0 20n 0 20.1n $&supply ]
   alter @vclk[pulse] = [ 0 $&supply $&clockstart 50p 50p $&clockhigh $&bit ]
   tran 5p $&tstop 0 20p
+  let tfinal = tstop
+  .include rails.inc
+  let vrefpeak = vecmax(v(xdut.xfold.vref))
+  echo "rails at $cm V, EN rising: $over mV over VDD at $overnet, $under mV under VSS at $undernet, $stress V across $stresspair, VREF up to $&vrefpeak V"
+  if $over gt $worstover
+    set worstover = $over
+  end
+  if $under gt $worstunder
+    set worstunder = $under
+  end
+  if $stress gt $worststress
+    set worststress = $stress
+  end
   .include enable.inc
   echo "enable at $cm V: $enable ns, $held bits high while disabled, $spurious zeros read as ones"
   if $enable gt $worstenable
@@ -66,12 +149,26 @@ foreach cm $grid
   * EN falls at 10 ns under a steady one
   * The clock is slowed to one edge, because its edges would otherwise set the step of a
   * microsecond of transient. OUT is held high before EN falls, so it must fall.
-  save v(out) v(en) i(vdd)
+  save v(out) v(en) i(vdd) $nets vdd vss
   alter vcm dc = $cm
   alter vrun dc = 0
   alter @ven[pwl] = [ 0 $&supply $&tfall $&supply 10.1n 0 ]
   alter @vclk[pulse] = [ 0 $&supply $&clockstart 50p 50p 1u 2u ]
   tran 100p 1010n 0 5n
+  let tfinal = 1010n
+  .include rails.inc
+  let vrefpeak = vecmax(v(xdut.xfold.vref))
+  echo "rails at $cm V, EN falling: $over mV over VDD at $overnet, $under mV under VSS at $undernet, $stress V across $stresspair, VREF up to $&vrefpeak V"
+  if $over gt $worstover
+    set worstover = $over
+  end
+  if $under gt $worstunder
+    set worstunder = $under
+  end
+  if $stress gt $worststress
+    set worststress = $stress
+  end
+
   let idd = -i(vdd)
   let ioff = -1
   let toff = -1
@@ -112,5 +209,8 @@ echo "spurious_bits = $worstspurious"
 echo "disabled_ua = $worstdisabled"
 echo "disable_settle_ns = $worstsettle"
 echo "disable_out_ns = $worstout"
+echo "over_vdd_mv = $worstover"
+echo "under_vss_mv = $worstunder"
+echo "stress_v = $worststress"
 .endc
 .end

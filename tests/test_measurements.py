@@ -26,11 +26,13 @@ def ngspice(tmp_path):
     # The benches run with ngbehavior=hsa, so the measurements are checked in that mode.
     (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
 
-    def run(deck):
+    def run(deck, missing_allowed=False):
         result = subprocess.run(["ngspice", "-b", str(CASES / deck)], cwd=tmp_path, capture_output=True, text=True)
         output = result.stdout + result.stderr
-        # A vector that no analysis made means the control code did not run as written.
-        assert "not available" not in output and "no such vector" not in output, output[-2000:]
+        # A vector that no analysis made means the control code did not run as written, unless the
+        # deck reads a missing node on purpose.
+        if not missing_allowed:
+            assert "not available" not in output and "no such vector" not in output, output[-2000:]
         return output
 
     return run
@@ -113,4 +115,39 @@ def test_enable_fails_when_the_last_bit_is_wrong(ngspice):
 def test_enable_fails_without_an_en_edge(ngspice):
     output = ngspice("enable_no_edge.sp")
     for name in ("enable_ns", "held_bits", "spurious_bits"):
+        assert figure(output, name) == 999
+
+
+# Rails and device stress
+
+def test_rails_finds_the_excursions_and_the_largest_pair(ngspice):
+    # A node 250 mV above VDD, one 120 mV below VSS, and 2.17 V between them at 20 ns
+    output = ngspice("rails_known.sp")
+    assert figure(output, "over_vdd_mv") == pytest.approx(250, abs=0.5)
+    assert figure(output, "under_vss_mv") == pytest.approx(120, abs=0.5)
+    assert figure(output, "stress_v") == pytest.approx(2.17, abs=0.001)
+
+
+def test_rails_gives_zero_inside_the_rails(ngspice):
+    output = ngspice("rails_inside.sp")
+    assert figure(output, "over_vdd_mv") == 0
+    assert figure(output, "under_vss_mv") == 0
+    assert figure(output, "stress_v") == pytest.approx(1.4, abs=0.001)
+
+
+def test_rails_fails_a_missing_node(ngspice):
+    output = ngspice("rails_garbled.sp", missing_allowed=True)
+    for name in ("lost_over_mv", "lost_under_mv", "lost_stress_v"):
+        assert figure(output, name) == 999
+
+
+def test_rails_fails_pairs_that_do_not_come_in_twos(ngspice):
+    output = ngspice("rails_garbled.sp", missing_allowed=True)
+    assert figure(output, "odd_over_mv") == pytest.approx(250, abs=0.5)
+    assert figure(output, "odd_stress_v") == 999
+
+
+def test_rails_fails_a_transient_that_ended_early(ngspice):
+    output = ngspice("rails_garbled.sp", missing_allowed=True)
+    for name in ("early_over_mv", "early_under_mv", "early_stress_v"):
         assert figure(output, name) == 999
