@@ -44,5 +44,13 @@ XMBB HB VBN VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10
 XMCT TRK EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMCR VREF EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMCS SWD ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCZ ZT EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ ZT floats as TRK and VCP snap to VDD, and rose 0.35 V above it when EN fell
+
+* Start clamp on the switch reference
+* When EN rises, the PMOS tail charges SP and the switch's gate carries VREF up with it, from VDD,
+* faster than XMRS can pull it back. This device sinks that charge once VREF passes about VBP plus
+* a threshold, which is near VDD at every corner, and stays off in operation, where VREF is at
+* most 0.35 V above VBP.
+XMCV VSS VBP VREF VDD sky130_fd_pr__pfet_01v8 W=40 L=0.5 nf=4 ad=5.8 as=8.7 pd=42.32 ps=63.48  $ L as the master line XMPM, at half its width; 50 uA to 60 uA at the peak of the kick. At L = 0.15 um it would leak microamps with EN low at ff, 125 C
 
 .ends piadif_fold

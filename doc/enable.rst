@@ -27,10 +27,10 @@ EN is low, so the pin never floats, but that current comes from the reference an
    * - Disabled VDD current (uA)
      - disabled_current
      - 1
-     - 0.034
+     - 0.033
      - 0.015
      - 0.034
-     - 0.034
+     - 0.033
      - 0.072
    * - Bits read high while EN is low
      - disabled_output
@@ -59,18 +59,19 @@ EN is low, so the pin never floats, but that current comes from the reference an
    * - EN falling to VDD current under 1 uA (ns)
      - none
      -
-     - 18.9
-     - 24.3
-     - 32.6
-     - 17.8
-     - 53.2
+     - 19.1
+     - 24.5
+     - 31.1
+     - 17.9
+     - 52.4
 
 Each figure is the worst of CM 0.1 V, 0.9 V and VDD - 0.1 V. They come from
 `signoff sim signoff/piadif.toml enable --corner C` (or `make enable CORNER=C`) at each corner,
 with the drawn and extracted core and the other blocks on their schematics. The four rows are
 the project's own. The 1 uA limit is the architecture's disabled-current budget, and 200 ns is
-the enable time we promise in the datasheet, about 50% above the worst corner. The bench took
-65 s to 84 s of CPU time a corner (84 s at tt), with a second simulation running beside it.
+the enable time we promise in the datasheet, about 50% above the worst corner. Since it reads
+every node for the rails (below), the bench takes 116 s to 160 s of CPU time a corner (147 s at
+tt), with a second simulation running beside it. Before that it took 65 s to 84 s.
 
 Enabling
 --------
@@ -78,13 +79,16 @@ Enabling
 When EN rises, the master PMOS line VBP falls first, in 15 ns to 20 ns, because the code legs must
 discharge about 250 um2 of PMOS gate. The NMOS lines and the fold source and sink lines settle
 within about 50 ns. The slowest node is the tail switch's reference VREF. While EN is low it is
-clamped to VDD and SP sits near 0.3 V. The PMOS tail then charges SP, and the gate of the 400 um
-switch kicks VREF to about 2.5 V, from where one 10 uA unit (XMRS) brings it back at about 35
-mV/ns. Until it does, the switch is off, the NMOS tail starves, HA and HB both sit near 0 V, and
-the output mirror's standing current pulls OUT high whatever the input. Without a hold, OUT read 8
-to 18 zeros as ones in the first 50 ns to 95 ns (see below). The node levels and times in this
-paragraph come from transients on the extracted core at tt (CM 1.7 V) and ss_cold (CM 0.9 V), made
-with a deck that was not kept, and the counts of false ones from the enable bench.
+clamped to VDD and SP sits near VSS. The PMOS tail then charges SP, and the gate of the 400 um
+switch, whose body is on SP too, carries VREF up with it. The start clamp XMCV in piadif_fold,
+whose gate is on VBP, stops VREF within 58 mV to 85 mV of VDD (see below), and one 10 uA unit
+(XMRS) then brings it down to its operating level. Until it does, the switch is off, the NMOS
+tail starves, HA and HB both sit near 0 V, and the output mirror's standing current pulls OUT
+high whatever the input. Without a hold, OUT read 8 to 18 zeros as ones in the first 50 ns to
+95 ns (see below, measured before XMCV, when VREF rose about 0.5 V to 1 V above VDD and took
+longer to come back). The node levels and times in this paragraph come from transients on the
+extracted core at tt (CM 1.7 V) and ss_cold (CM 0.9 V), made with a deck that was not kept, and
+the counts of false ones from the enable bench.
 
 To avoid that, piadif_bias holds OUT low until the tails have settled:
 
@@ -127,6 +131,109 @@ that fails prints 999.
 
 The measurement include is checked by the project's tests on small decks with a known enable
 time, a wrong last bit and no EN edge.
+
+Within the rails
+----------------
+
+The enable bench also reads every node of the macro in both transients and compares it with
+the rails, and it takes the voltage between each pair of terminals of every device (the list of
+pairs is in the bench, from the schematics). It prints the largest excursion above VDD and below
+VSS (0 when every node stays inside) and the largest voltage across any device, each the worst
+of both edges and the three common modes. A node that was not saved or a transient that ended
+early gives 999. `benches/rails.inc` does the work and is checked by the project's tests on small
+decks with known excursions, a missing node, an odd pair list and a short transient.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+     - ss, -40 C, 1.98 V
+   * - Above VDD (mV)
+     - over_vdd
+     - 300
+     - 288.2
+     - 270.8
+     - 222.5
+     - 315.8
+     - 152.9
+     - 330.3
+   * - Below VSS (mV)
+     - under_vss
+     - 300
+     - 388.6
+     - 331.1
+     - 329.0
+     - 441.6
+     - 429.9
+     - 398.0
+   * - Across a device (V)
+     - device_stress
+     - 1.98
+     - 2.184
+     - 2.020
+     - 1.929
+     - 2.388
+     - 2.228
+     - 2.353
+   * - VREF peak, EN rising (V)
+     - none
+     -
+     - 1.872
+     - 1.660
+     - 1.683
+     - 2.038
+     - 2.065
+     - 2.043
+   * - Above VDD, EN rising (mV)
+     - none
+     -
+     - 71.7
+     - 87.1
+     - 83.3
+     - 57.9
+     - 85.1
+     - 69.9
+   * - Below VSS, EN rising (mV)
+     - none
+     -
+     - 67.4
+     - 65.6
+     - 64.1
+     - 74.0
+     - 84.1
+     - 66.9
+   * - Across a device, EN rising (V)
+     - none
+     -
+     - 1.872
+     - 1.687
+     - 1.683
+     - 2.054
+     - 2.065
+     - 2.051
+
+The last column is the crossing at ss, -40 C, 1.98 V with high res and cap, from
+`signoff sim signoff/crossings.toml enable --corner ss_cold_1v98_high`, where the three rows and
+the enable time and false ones are held too. The other columns come from
+`signoff sim signoff/piadif.toml enable --corner C`. All are on the drawn and extracted core,
+with the other blocks on their schematics. The rows per edge are read from the lines that the
+bench prints for each common mode. Before XMCV the same bench gave a VREF peak of 2.941 V at the
+crossing and 2.645 V at ff_hot, 961 mV and 665 mV above VDD (Design failures, note 21).
+
+EN rising now keeps every node within 87 mV of the rails. What is left comes from EN's 0.1 ns
+edge through gate overlaps into ENB, HOLD, VBN, VCN and OUT, and at 1.98 V that is enough to
+take a device over 1.98 V. EN falling misses all three rows at most corners: the floating node S1
+of the BIAS0 code leg goes 0.33 V to 0.44 V below VSS, the node NG inside the output NOR rises
+up to 0.33 V above VDD, and the fold nodes FN and FP are kicked apart at the top common mode, up
+to 2.39 V at ff_cold. These are in signoff/pending, and note 21 of Design failures describes
+them.
 
 Before the hold
 ---------------
@@ -199,4 +306,5 @@ Not run
 -------
 
 The enable bench was not run with mismatch samples, at codes 1 and 3, or at the other four
-crossings. The enable time at codes other than 2 is not a row, and is above 200 ns at code 0.
+crossings. With XMCV it was run at the five corners and the 1.98 V crossing only, so the hold's
+margin at the four crossings above comes from the cells before it. The enable time at codes other than 2 is not a row, and is above 200 ns at code 0.

@@ -29,3 +29,4 @@ were not kept either. The benches in benches/ measure the design as it is now.
    18-hold-timer-ratio
    19-tail-dead-band
    20-hysteresis-floor
+   21-enable-overstress

@@ -139,7 +139,7 @@ early and a known enable time.
 | noise | input-referred noise of the front end with the latch opened, schematic only | 2.3 s |
 | waveform | PRBS-7 at CM 0.9 V, written to waveform.txt for the plot | 32 s |
 | model | command bench: 18 edges and the trip bench, the fit, and the model in Icarus | 18 s |
-| enable | EN rises under PRBS-7 and falls under a held one, at three common modes | 84 s |
+| enable | EN rises under PRBS-7 and falls under a held one, at three common modes, every node against the rails | 147 s |
 | codes | delay, PRBS-7 errors and supply current at each bias code, at the two common-mode ends | 206 s |
 
 The CPU times of the first eight rows were measured on the first circuit's schematic, as the user
