@@ -10,7 +10,9 @@ VCM cm 0 0.9
 * VSS as a node, for the rails check
 VSSREAD vss 0 0
 
-VEN en 0 PWL(0 0 20n 0 20.1n {vsup})
+* EN comes from a standard cell, as on the chip, so that the pin sees a real edge
+VEN enin 0 PWL(0 0 20n 0 20.1n {vsup})
+XENBUF enin 0 0 vbench vbench en sky130_fd_sc_hd__buf_1
 
 * The lane sends PRBS-7 while RUN is 1 and a steady one while RUN is 0.
 VRUN run 0 1
@@ -58,9 +60,9 @@ set pairs = (
 + vdd xdut.xfold.rg  vdd xdut.xfold.trk  vdd xdut.xfold.vref  vdd xdut.xfold.zt  vss xdut.enb
 + vss xdut.fn1  vss xdut.fn2  vss xdut.fp1  vss xdut.fp2  vss xdut.sn  vss xdut.vbn  vss xdut.vbnf
 + vss xdut.vbp  vss xdut.vcn  vss xdut.xfold.swd  vss xdut.xfold.trk  vss xdut.xfold.vref
-+ xdut.enb xdut.xfold.swd  xdut.fn1 xdut.fp1  xdut.fn1 xdut.ha  xdut.fn1 xdut.vbpf
-+ xdut.fn1 xdut.vcn  xdut.fn1 xdut.vcp  xdut.fn1 xdut.xfold.trk  xdut.fn2 xdut.fp2
-+ xdut.fn2 xdut.hb  xdut.fn2 xdut.vbpf  xdut.fn2 xdut.vcn  xdut.fn2 xdut.vcp
++ xdut.enb xdut.fp1  xdut.enb xdut.fp2  xdut.enb xdut.xfold.swd  xdut.fn1 xdut.fp1  xdut.fn1 xdut.ha
++ xdut.fn1 xdut.vbpf  xdut.fn1 xdut.vcn  xdut.fn1 xdut.vcp  xdut.fn1 xdut.xfold.trk
++ xdut.fn2 xdut.fp2  xdut.fn2 xdut.hb  xdut.fn2 xdut.vbpf  xdut.fn2 xdut.vcn  xdut.fn2 xdut.vcp
 + xdut.fn2 xdut.xfold.trk  xdut.fp1 xdut.vbnf  xdut.fp1 xdut.vcn  xdut.fp2 xdut.vbnf
 + xdut.fp2 xdut.vcn  xdut.ha xdut.vbn  xdut.ha xdut.vcp  xdut.hb xdut.vbn  xdut.hb xdut.vcp
 + xdut.sn xdut.xfold.swd  xdut.sp xdut.vbp  xdut.sp xdut.xfold.swd  xdut.sp xdut.xfold.vref
@@ -68,9 +70,9 @@ set pairs = (
 + xdut.vcp xdut.xfold.zt  xdut.xfold.rg xdut.xfold.vref  xdut.xfold.swd xdut.xfold.trk
 + xdut.xfold.swd xdut.xfold.vref  xdut.xfold.trk xdut.xfold.zt
 * Bias
-+ bias0 vss  bias0 xdut.vbp  bias0 xdut.xbias.s1  bias1 vss  bias1 xdut.vbp  bias1 xdut.xbias.s2
-+ en vss  en xdut.enb  en xdut.vbp  en xdut.vbpf  en xdut.vcp  en xdut.xbias.l0  en xdut.xbias.l1
-+ en xdut.xbias.l2  en xdut.xbias.s1  en xdut.xbias.s2  en xdut.xbias.t  iref vss
++ bias0 vss  bias0 xdut.xbias.l1  bias0 xdut.xbias.s1  bias1 vss  bias1 xdut.xbias.l2
++ bias1 xdut.xbias.s2  en vss  en xdut.enb  en xdut.vbp  en xdut.vbpf  en xdut.vcp  en xdut.xbias.l0
++ en xdut.xbias.s1  en xdut.xbias.s2  en xdut.xbias.t  en xdut.xbias.zp  iref vss
 + iref xdut.xbias.l0  iref xdut.xbias.l1  iref xdut.xbias.l2  iref xdut.xbias.nl0
 + iref xdut.xbias.nl1  iref xdut.xbias.nl2  iref xdut.xbias.nr  vdd xdut.enb  vdd xdut.hold
 + vdd xdut.vbn  vdd xdut.vbnf  vdd xdut.vcn  vdd xdut.xbias.t  vdd xdut.xbias.tb  vdd xdut.xbias.yp
@@ -78,14 +80,15 @@ set pairs = (
 + vss xdut.xbias.l1  vss xdut.xbias.l2  vss xdut.xbias.nl0  vss xdut.xbias.nl1  vss xdut.xbias.nl2
 + vss xdut.xbias.npf  vss xdut.xbias.nr  vss xdut.xbias.s1  vss xdut.xbias.s2  vss xdut.xbias.t
 + vss xdut.xbias.tb  vss xdut.xbias.xn  vss xdut.xbias.zn  xdut.enb xdut.vbn  xdut.enb xdut.vbnf
-+ xdut.enb xdut.vcn  xdut.enb xdut.xbias.zn  xdut.hold xdut.xbias.tb  xdut.vbn xdut.vbp
-+ xdut.vbn xdut.vcp  xdut.vbn xdut.xbias.npf  xdut.vbn xdut.xbias.t  xdut.vbnf xdut.vbp
-+ xdut.vbnf xdut.vcn  xdut.vbnf xdut.xbias.zn  xdut.vbp xdut.vcn  xdut.vbp xdut.xbias.l0
-+ xdut.vbp xdut.xbias.s1  xdut.vbp xdut.xbias.s2  xdut.vbpf xdut.vcn  xdut.vbpf xdut.vcp
-+ xdut.vbpf xdut.xbias.npf  xdut.vbpf xdut.xbias.zp  xdut.vcn xdut.xbias.npf
-+ xdut.vcn xdut.xbias.xn  xdut.vcn xdut.xbias.zn  xdut.vcp xdut.xbias.yp  xdut.vcp xdut.xbias.zp
-+ xdut.xbias.l0 xdut.xbias.nl0  xdut.xbias.l1 xdut.xbias.nl1  xdut.xbias.l1 xdut.xbias.s1
-+ xdut.xbias.l2 xdut.xbias.nl2  xdut.xbias.l2 xdut.xbias.s2  xdut.xbias.t xdut.xbias.tb
++ xdut.enb xdut.vcn  xdut.enb xdut.xbias.npf  xdut.enb xdut.xbias.xn  xdut.enb xdut.xbias.zn
++ xdut.hold xdut.xbias.tb  xdut.vbn xdut.vbp  xdut.vbn xdut.vcp  xdut.vbn xdut.xbias.npf
++ xdut.vbn xdut.xbias.t  xdut.vbnf xdut.vbp  xdut.vbnf xdut.vcn  xdut.vbnf xdut.xbias.zn
++ xdut.vbp xdut.vcn  xdut.vbp xdut.xbias.l0  xdut.vbp xdut.xbias.s1  xdut.vbp xdut.xbias.s2
++ xdut.vbpf xdut.vcn  xdut.vbpf xdut.vcp  xdut.vbpf xdut.xbias.npf  xdut.vbpf xdut.xbias.zp
++ xdut.vcn xdut.xbias.npf  xdut.vcn xdut.xbias.xn  xdut.vcn xdut.xbias.zn  xdut.vcp xdut.xbias.yp
++ xdut.vcp xdut.xbias.zp  xdut.xbias.l0 xdut.xbias.nl0  xdut.xbias.l1 xdut.xbias.nl1
++ xdut.xbias.l1 xdut.xbias.s1  xdut.xbias.l2 xdut.xbias.nl2  xdut.xbias.l2 xdut.xbias.s2
++ xdut.xbias.t xdut.xbias.tb
 * Output
 + out vdd  out vss  out xdut.hold  out xdut.xout.ng  out xdut.xout.x1  vdd xdut.xout.ng
 + vdd xdut.xout.ob  vdd xdut.xout.ox  vdd xdut.xout.x1  vss xdut.xout.ob  vss xdut.xout.ox
