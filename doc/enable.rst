@@ -19,19 +19,19 @@ EN is low, so the pin never floats, but that current comes from the reference an
    * - Enable time (ns)
      - enable_time
      - 200
-     - 113.7
-     - 131.2
-     - 96.2
-     - 126.2
-     - 106.2
+     - 113.2
+     - 130.3
+     - 95.5
+     - 125.8
+     - 105.8
    * - Disabled VDD current (uA)
      - disabled_current
      - 1
-     - 0.033
-     - 0.015
-     - 0.034
-     - 0.033
-     - 0.072
+     - 0.040
+     - 0.035
+     - 0.044
+     - 0.035
+     - 0.082
    * - Bits read high while EN is low
      - disabled_output
      - 0
@@ -51,19 +51,19 @@ EN is low, so the pin never floats, but that current comes from the reference an
    * - EN falling to OUT low (ns)
      - none
      -
-     - 1.29
-     - 2.04
-     - 1.78
-     - 1.00
-     - 1.12
+     - 1.66
+     - 2.59
+     - 2.36
+     - 1.26
+     - 1.41
    * - EN falling to VDD current under 1 uA (ns)
      - none
      -
-     - 19.1
-     - 24.5
-     - 31.1
-     - 17.9
-     - 52.4
+     - 81.8
+     - 97.5
+     - 89.7
+     - 67.7
+     - 76.7
 
 Each figure is the worst of CM 0.1 V, 0.9 V and VDD - 0.1 V. They come from
 `signoff sim signoff/piadif.toml enable --corner C` (or `make enable CORNER=C`) at each corner,
@@ -71,7 +71,8 @@ with the drawn and extracted core and the other blocks on their schematics. The 
 the project's own. The 1 uA limit is the architecture's disabled-current budget, and 200 ns is
 the enable time we promise in the datasheet, about 50% above the worst corner. Since it reads
 every node for the rails (below), the bench takes 116 s to 160 s of CPU time a corner (147 s at
-tt), with a second simulation running beside it. Before that it took 65 s to 84 s.
+tt), with a second simulation running beside it. That was measured before EN was driven by a
+standard cell, and before the rails check it took 65 s to 84 s.
 
 Enabling
 --------
@@ -111,13 +112,31 @@ falls when T passes the first inverter's threshold, 96 ns to 131 ns after EN, an
 from its first bit. Because XMTS is the same device as XMRS on the same line, the hold tracks the
 recovery of VREF over process, temperature and bias code. Both nodes sit at a rail once the
 macro has settled, enabled or not, so the hold draws no static current. When EN falls, XMTC
-charges T back, HOLD rises, and OUT is low 1.0 ns to 2.0 ns later.
+charges T back, HOLD rises, and OUT is low 1.26 ns to 2.59 ns after the edge at the input of the
+buffer that drives EN in the bench.
+
+Disabling
+---------
+
+When EN falls, the clamps on VBP, VBPF, TRK and VBNF pull the master line, the fold sources and
+the fold sinks off in 2 ns to 3 ns, a time set by the picofarads of gate on each line. The
+clamps on VBN, VCP and the switch reference VREF are weak on purpose (0.42 um by 1 um), so those
+lines follow the master line down instead of snapping to a rail. The PMOS cascodes and the tail
+switch therefore stay on until the sources and the tail are off, and FN and SP drain through them
+rather than being charged above VDD. FP1 and FP2 are clamped to VSS, and so are the small
+internal nodes NPF, XN and ZN of the bias lines (ZP and ZT to VDD). In each code leg the enable
+switch sits next to VBP and the code switch under it, so that no node of a leg whose code bit is
+low floats near VSS. In the output NOR, HOLD's PMOS sits on the VDD side, so NG follows OUT down
+before X1 rises and never floats at VDD. Design failures, note 23, has the excursions that each
+of these removed.
 
 Enable testbench
 ----------------
 
 The enable bench drives PRBS-7 at 400 Mb/s, +-100 mV at the pins, from time 0 with EN low, and
-raises EN at 20 ns. Each bit is read at its centre plus the delay measured over the last 24 bits
+raises EN at 20 ns. On the chip a standard cell drives EN, so the bench does too: a
+sky130_fd_sc_hd__buf_1 on the bench's supply takes the 0.1 ns ramp of the source and drives the
+pin with its own edge. Each bit is read at its centre plus the delay measured over the last 24 bits
 of the record, the way the prbs bench counts errors. The enable time runs from EN
 crossing VDD/2 to the centre of the first bit from which every bit to the end of the record
 (268.75 ns) is right. A bit read before EN rises must be low. A zero read as a one after EN rises
@@ -158,82 +177,121 @@ decks with known excursions, a missing node, an odd pair list and a short transi
    * - Above VDD (mV)
      - over_vdd
      - 300
-     - 288.2
-     - 270.8
-     - 222.5
-     - 315.8
-     - 152.9
-     - 330.3
+     - 92.4
+     - 136.6
+     - 94.0
+     - 83.7
+     - 85.2
+     - 108.3
    * - Below VSS (mV)
      - under_vss
      - 300
-     - 388.6
-     - 331.1
-     - 329.0
-     - 441.6
-     - 429.9
-     - 398.0
+     - 104.3
+     - 206.1
+     - 92.6
+     - 94.3
+     - 90.2
+     - 152.2
    * - Across a device (V)
      - device_stress
      - 1.98
-     - 2.184
-     - 2.020
-     - 1.929
-     - 2.388
-     - 2.228
-     - 2.353
+     - 1.904
+     - 1.806
+     - 1.694
+     - 2.085
+     - 2.087
+     - 2.132
    * - VREF peak, EN rising (V)
      - none
      -
-     - 1.872
-     - 1.660
+     - 1.876
+     - 1.664
      - 1.683
-     - 2.038
+     - 2.044
      - 2.065
-     - 2.043
+     - 2.046
    * - Above VDD, EN rising (mV)
      - none
      -
-     - 71.7
-     - 87.1
-     - 83.3
-     - 57.9
-     - 85.1
-     - 69.9
+     - 92.4
+     - 136.6
+     - 94.0
+     - 83.7
+     - 85.2
+     - 108.3
    * - Below VSS, EN rising (mV)
      - none
      -
-     - 67.4
-     - 65.6
-     - 64.1
-     - 74.0
-     - 84.1
-     - 66.9
+     - 81.7
+     - 71.8
+     - 69.0
+     - 94.3
+     - 90.2
+     - 80.2
    * - Across a device, EN rising (V)
      - none
      -
-     - 1.872
-     - 1.687
-     - 1.683
-     - 2.054
+     - 1.896
+     - 1.737
+     - 1.694
+     - 2.085
+     - 2.087
+     - 2.088
+   * - Above VDD, EN falling (mV)
+     - none
+     -
+     - 42.2
+     - 115.9
+     - 37.6
+     - 42.3
+     - 32.5
+     - 49.3
+   * - Below VSS, EN falling (mV)
+     - none
+     -
+     - 104.3
+     - 206.1
+     - 92.6
+     - 84.6
+     - 58.5
+     - 152.2
+   * - Across a device, EN falling (V)
+     - none
+     -
+     - 1.904
+     - 1.806
+     - 1.693
      - 2.065
-     - 2.051
+     - 2.037
+     - 2.132
 
 The last column is the crossing at ss, -40 C, 1.98 V with high res and cap, from
 `signoff sim signoff/crossings.toml enable --corner ss_cold_1v98_high`, where the three rows and
-the enable time and false ones are held too. The other columns come from
+the enable time and false ones are held too (130.6 ns, no false ones). The other columns come from
 `signoff sim signoff/piadif.toml enable --corner C`. All are on the drawn and extracted core,
-with the other blocks on their schematics. The rows per edge are read from the lines that the
-bench prints for each common mode. Before XMCV the same bench gave a VREF peak of 2.941 V at the
-crossing and 2.645 V at ff_hot, 961 mV and 665 mV above VDD (Design failures, note 21).
+with the other blocks on their schematics, and with EN driven by the buffer. The rows per edge
+are read from the lines that the bench prints for each common mode. Before XMCV the same bench
+gave a VREF peak of 2.941 V at the crossing and 2.645 V at ff_hot, 961 mV and 665 mV above VDD
+(Design failures, note 21).
 
-EN rising now keeps every node within 87 mV of the rails. What is left comes from EN's 0.1 ns
-edge through gate overlaps into ENB, HOLD, VBN, VCN and OUT, and at 1.98 V that is enough to
-take a device over 1.98 V. EN falling misses all three rows at most corners: the floating node S1
-of the BIAS0 code leg goes 0.33 V to 0.44 V below VSS, the node NG inside the output NOR rises
-up to 0.33 V above VDD, and the fold nodes FN and FP are kicked apart at the top common mode, up
-to 2.39 V at ff_cold. These are in signoff/pending, and note 21 of Design failures describes
-them.
+Every node now stays within 206 mV of the rails on both edges, so over_vdd and under_vss are met
+at every corner and at the crossing, and device_stress is met at the 1.6 V and 1.8 V corners.
+At 1.98 V the supply leaves no room at all, and device_stress misses there by 0.11 V to 0.15 V.
+What is left is coupling through gate overlaps on fast edges, with no node left floating:
+
+* On EN rising, the clamps' own gate edges kick the nodes that they release. XN goes up to 94 mV
+  under VSS, and VBN under VSS and VCP over VDD leave 2.087 V between them at ff_hot.
+* OUT overshoots VDD on its falling edges in normal operation through XMGP1's gate overlap, now
+  that X1's PMOS sits next to OUT: 84 mV at ff_cold and 108 mV at the crossing. With the old
+  order of the NOR it was 35 mV at ff_cold and CM 1.88 V, in a copy of the bench run by hand
+  and not kept.
+* On EN falling, HOLD pulls OUT down within about 0.1 ns, and OUT's edge pulls X1 under VSS
+  through the same overlap before X1 rises: 85 mV at ff_cold and 152 mV at the crossing, which
+  sets the crossing's 2.132 V.
+
+The switch reference still peaks at 2.04 V to 2.07 V at the 1.98 V corners. These are in
+signoff/pending. The largest excursion of all, X1 at 206 mV under VSS on EN falling at ss_cold,
+puts only 1.81 V across XMI1P there.
 
 Before the hold
 ---------------
@@ -306,5 +364,7 @@ Not run
 -------
 
 The enable bench was not run with mismatch samples, at codes 1 and 3, or at the other four
-crossings. With XMCV it was run at the five corners and the 1.98 V crossing only, so the hold's
-margin at the four crossings above comes from the cells before it. The enable time at codes other than 2 is not a row, and is above 200 ns at code 0.
+crossings. With XMCV, and again with the changes of note 23, it was run at the five corners and
+the 1.98 V crossing only, so the hold's margin at the four crossings above comes from the cells
+before them. The code legs were not checked at codes 0, 1 and 3 after their switches were
+reordered. The enable time at codes other than 2 is not a row, and is above 200 ns at code 0.

@@ -30,3 +30,4 @@ were not kept either. The benches in benches/ measure the design as it is now.
    19-tail-dead-band
    20-hysteresis-floor
    21-enable-overstress
+   23-enable-falling
