@@ -54,8 +54,18 @@ XMBL VBL VBL VSS VSS sky130_fd_pr__nfet_01v8 W=2.5 L=0.25 nf=1 ad=0.725 as=0.725
 
 * Enable clamps
 XMCT TRK EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMCR VREF EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCR VREF EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak, so the switch drains SP while the tail turns off
 XMCS SWD ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCZ ZT EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ ZT floats as TRK and VCP snap to VDD, and rose 0.35 V above it when EN fell
+XMCB1 FP1 ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ FP1 and FP2 float once VCN and VBNF fall, and went 0.26 V below VSS when EN fell
+XMCB2 FP2 ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Start clamp on the switch reference
+* When EN rises, the PMOS tail charges SP and the switch's gate carries VREF up with it, from VDD,
+* faster than XMRS can pull it back. This device sinks that charge once VREF passes about VBP plus
+* a threshold, which is near VDD at every corner, and stays off in operation, where VREF is at
+* most 0.35 V above VBP.
+XMCV VSS VBP VREF VDD sky130_fd_pr__pfet_01v8 W=40 L=0.5 nf=4 ad=5.8 as=8.7 pd=42.32 ps=63.48  $ L as the master line XMPM, at half its width; 50 uA to 60 uA at the peak of the kick. At L = 0.15 um it would leak microamps with EN low at ff, 125 C
 
 * Wire loads, for a fold of about 40 um by 100 um beside the core
 CSWD SWD VSS 7f   $ 40 um, switch drains to the gates of the NMOS tail and its copies

@@ -19,19 +19,19 @@ EN is low, so the pin never floats, but that current comes from the reference an
    * - Enable time (ns)
      - enable_time
      - 200
-     - 113.7
-     - 131.2
-     - 96.2
-     - 126.2
-     - 106.2
+     - 113.2
+     - 130.3
+     - 95.5
+     - 125.8
+     - 105.8
    * - Disabled VDD current (uA)
      - disabled_current
      - 1
-     - 0.034
-     - 0.015
-     - 0.034
-     - 0.034
-     - 0.072
+     - 0.040
+     - 0.035
+     - 0.044
+     - 0.035
+     - 0.082
    * - Bits read high while EN is low
      - disabled_output
      - 0
@@ -51,26 +51,28 @@ EN is low, so the pin never floats, but that current comes from the reference an
    * - EN falling to OUT low (ns)
      - none
      -
-     - 1.29
-     - 2.04
-     - 1.78
-     - 1.00
-     - 1.12
+     - 1.66
+     - 2.59
+     - 2.36
+     - 1.26
+     - 1.41
    * - EN falling to VDD current under 1 uA (ns)
      - none
      -
-     - 18.9
-     - 24.3
-     - 32.6
-     - 17.8
-     - 53.2
+     - 81.8
+     - 97.5
+     - 89.7
+     - 67.7
+     - 76.7
 
 Each figure is the worst of CM 0.1 V, 0.9 V and VDD - 0.1 V. They come from
 `signoff sim signoff/piadif.toml enable --corner C` (or `make enable CORNER=C`) at each corner,
 with the drawn and extracted core and the other blocks on their schematics. The four rows are
 the project's own. The 1 uA limit is the architecture's disabled-current budget, and 200 ns is
-the enable time we promise in the datasheet, about 50% above the worst corner. The bench took
-65 s to 84 s of CPU time a corner (84 s at tt), with a second simulation running beside it.
+the enable time we promise in the datasheet, about 50% above the worst corner. Since it reads
+every node for the rails (below), the bench takes 116 s to 160 s of CPU time a corner (147 s at
+tt), with a second simulation running beside it. That was measured before EN was driven by a
+standard cell, and before the rails check it took 65 s to 84 s.
 
 Enabling
 --------
@@ -78,13 +80,16 @@ Enabling
 When EN rises, the master PMOS line VBP falls first, in 15 ns to 20 ns, because the code legs must
 discharge about 250 um2 of PMOS gate. The NMOS lines and the fold source and sink lines settle
 within about 50 ns. The slowest node is the tail switch's reference VREF. While EN is low it is
-clamped to VDD and SP sits near 0.3 V. The PMOS tail then charges SP, and the gate of the 400 um
-switch kicks VREF to about 2.5 V, from where one 10 uA unit (XMRS) brings it back at about 35
-mV/ns. Until it does, the switch is off, the NMOS tail starves, HA and HB both sit near 0 V, and
-the output mirror's standing current pulls OUT high whatever the input. Without a hold, OUT read 8
-to 18 zeros as ones in the first 50 ns to 95 ns (see below). The node levels and times in this
-paragraph come from transients on the extracted core at tt (CM 1.7 V) and ss_cold (CM 0.9 V), made
-with a deck that was not kept, and the counts of false ones from the enable bench.
+clamped to VDD and SP sits near VSS. The PMOS tail then charges SP, and the gate of the 400 um
+switch, whose body is on SP too, carries VREF up with it. The start clamp XMCV in piadif_fold,
+whose gate is on VBP, stops VREF within 58 mV to 85 mV of VDD (see below), and one 10 uA unit
+(XMRS) then brings it down to its operating level. Until it does, the switch is off, the NMOS
+tail starves, HA and HB both sit near 0 V, and the output mirror's standing current pulls OUT
+high whatever the input. Without a hold, OUT read 8 to 18 zeros as ones in the first 50 ns to
+95 ns (see below, measured before XMCV, when VREF rose about 0.5 V to 1 V above VDD and took
+longer to come back). The node levels and times in this paragraph come from transients on the
+extracted core at tt (CM 1.7 V) and ss_cold (CM 0.9 V), made with a deck that was not kept, and
+the counts of false ones from the enable bench.
 
 To avoid that, piadif_bias holds OUT low until the tails have settled:
 
@@ -107,13 +112,31 @@ falls when T passes the first inverter's threshold, 96 ns to 131 ns after EN, an
 from its first bit. Because XMTS is the same device as XMRS on the same line, the hold tracks the
 recovery of VREF over process, temperature and bias code. Both nodes sit at a rail once the
 macro has settled, enabled or not, so the hold draws no static current. When EN falls, XMTC
-charges T back, HOLD rises, and OUT is low 1.0 ns to 2.0 ns later.
+charges T back, HOLD rises, and OUT is low 1.26 ns to 2.59 ns after the edge at the input of the
+buffer that drives EN in the bench.
+
+Disabling
+---------
+
+When EN falls, the clamps on VBP, VBPF, TRK and VBNF pull the master line, the fold sources and
+the fold sinks off in 2 ns to 3 ns, a time set by the picofarads of gate on each line. The
+clamps on VBN, VCP and the switch reference VREF are weak on purpose (0.42 um by 1 um), so those
+lines follow the master line down instead of snapping to a rail. The PMOS cascodes and the tail
+switch therefore stay on until the sources and the tail are off, and FN and SP drain through them
+rather than being charged above VDD. FP1 and FP2 are clamped to VSS, and so are the small
+internal nodes NPF, XN and ZN of the bias lines (ZP and ZT to VDD). In each code leg the enable
+switch sits next to VBP and the code switch under it, so that no node of a leg whose code bit is
+low floats near VSS. In the output NOR, HOLD's PMOS sits on the VDD side, so NG follows OUT down
+before X1 rises and never floats at VDD. Design failures, note 23, has the excursions that each
+of these removed.
 
 Enable testbench
 ----------------
 
 The enable bench drives PRBS-7 at 400 Mb/s, +-100 mV at the pins, from time 0 with EN low, and
-raises EN at 20 ns. Each bit is read at its centre plus the delay measured over the last 24 bits
+raises EN at 20 ns. On the chip a standard cell drives EN, so the bench does too: a
+sky130_fd_sc_hd__buf_1 on the bench's supply takes the 0.1 ns ramp of the source and drives the
+pin with its own edge. Each bit is read at its centre plus the delay measured over the last 24 bits
 of the record, the way the prbs bench counts errors. The enable time runs from EN
 crossing VDD/2 to the centre of the first bit from which every bit to the end of the record
 (268.75 ns) is right. A bit read before EN rises must be low. A zero read as a one after EN rises
@@ -127,6 +150,148 @@ that fails prints 999.
 
 The measurement include is checked by the project's tests on small decks with a known enable
 time, a wrong last bit and no EN edge.
+
+Within the rails
+----------------
+
+The enable bench also reads every node of the macro in both transients and compares it with
+the rails, and it takes the voltage between each pair of terminals of every device (the list of
+pairs is in the bench, from the schematics). It prints the largest excursion above VDD and below
+VSS (0 when every node stays inside) and the largest voltage across any device, each the worst
+of both edges and the three common modes. A node that was not saved or a transient that ended
+early gives 999. `benches/rails.inc` does the work and is checked by the project's tests on small
+decks with known excursions, a missing node, an odd pair list and a short transient.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+     - ss, -40 C, 1.98 V
+   * - Above VDD (mV)
+     - over_vdd
+     - 300
+     - 92.4
+     - 136.6
+     - 94.0
+     - 83.7
+     - 85.2
+     - 108.3
+   * - Below VSS (mV)
+     - under_vss
+     - 300
+     - 104.3
+     - 206.1
+     - 92.6
+     - 94.3
+     - 90.2
+     - 152.2
+   * - Across a device (V)
+     - device_stress
+     - 1.98
+     - 1.904
+     - 1.806
+     - 1.694
+     - 2.085
+     - 2.087
+     - 2.132
+   * - VREF peak, EN rising (V)
+     - none
+     -
+     - 1.876
+     - 1.664
+     - 1.683
+     - 2.044
+     - 2.065
+     - 2.046
+   * - Above VDD, EN rising (mV)
+     - none
+     -
+     - 92.4
+     - 136.6
+     - 94.0
+     - 83.7
+     - 85.2
+     - 108.3
+   * - Below VSS, EN rising (mV)
+     - none
+     -
+     - 81.7
+     - 71.8
+     - 69.0
+     - 94.3
+     - 90.2
+     - 80.2
+   * - Across a device, EN rising (V)
+     - none
+     -
+     - 1.896
+     - 1.737
+     - 1.694
+     - 2.085
+     - 2.087
+     - 2.088
+   * - Above VDD, EN falling (mV)
+     - none
+     -
+     - 42.2
+     - 115.9
+     - 37.6
+     - 42.3
+     - 32.5
+     - 49.3
+   * - Below VSS, EN falling (mV)
+     - none
+     -
+     - 104.3
+     - 206.1
+     - 92.6
+     - 84.6
+     - 58.5
+     - 152.2
+   * - Across a device, EN falling (V)
+     - none
+     -
+     - 1.904
+     - 1.806
+     - 1.693
+     - 2.065
+     - 2.037
+     - 2.132
+
+The last column is the crossing at ss, -40 C, 1.98 V with high res and cap, from
+`signoff sim signoff/crossings.toml enable --corner ss_cold_1v98_high`, where the three rows and
+the enable time and false ones are held too (130.6 ns, no false ones). The other columns come from
+`signoff sim signoff/piadif.toml enable --corner C`. All are on the drawn and extracted core,
+with the other blocks on their schematics, and with EN driven by the buffer. The rows per edge
+are read from the lines that the bench prints for each common mode. Before XMCV the same bench
+gave a VREF peak of 2.941 V at the crossing and 2.645 V at ff_hot, 961 mV and 665 mV above VDD
+(Design failures, note 21).
+
+Every node now stays within 206 mV of the rails on both edges, so over_vdd and under_vss are met
+at every corner and at the crossing, and device_stress is met at the 1.6 V and 1.8 V corners.
+At 1.98 V the supply leaves no room at all, and device_stress misses there by 0.11 V to 0.15 V.
+What is left is coupling through gate overlaps on fast edges, with no node left floating:
+
+* On EN rising, the clamps' own gate edges kick the nodes that they release. XN goes up to 94 mV
+  under VSS, and VBN under VSS and VCP over VDD leave 2.087 V between them at ff_hot.
+* OUT overshoots VDD on its falling edges in normal operation through XMGP1's gate overlap, now
+  that X1's PMOS sits next to OUT: 84 mV at ff_cold and 108 mV at the crossing. With the old
+  order of the NOR it was 35 mV at ff_cold and CM 1.88 V, in a copy of the bench run by hand
+  and not kept.
+* On EN falling, HOLD pulls OUT down within about 0.1 ns, and OUT's edge pulls X1 under VSS
+  through the same overlap before X1 rises: 85 mV at ff_cold and 152 mV at the crossing, which
+  sets the crossing's 2.132 V.
+
+The switch reference still peaks at 2.04 V to 2.07 V at the 1.98 V corners. These are in
+signoff/pending. The largest excursion of all, X1 at 206 mV under VSS on EN falling at ss_cold,
+puts only 1.81 V across XMI1P there.
 
 Before the hold
 ---------------
@@ -199,4 +364,7 @@ Not run
 -------
 
 The enable bench was not run with mismatch samples, at codes 1 and 3, or at the other four
-crossings. The enable time at codes other than 2 is not a row, and is above 200 ns at code 0.
+crossings. With XMCV, and again with the changes of note 23, it was run at the five corners and
+the 1.98 V crossing only, so the hold's margin at the four crossings above comes from the cells
+before them. The code legs were not checked at codes 0, 1 and 3 after their switches were
+reordered. The enable time at codes other than 2 is not a row, and is above 200 ns at code 0.
