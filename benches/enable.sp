@@ -42,7 +42,8 @@ set nets = (
 + xdut.xbias.l1 xdut.xbias.l2 xdut.xbias.nl0 xdut.xbias.nl1 xdut.xbias.nl2 xdut.xbias.npf
 + xdut.xbias.nr xdut.xbias.s1 xdut.xbias.s2 xdut.xbias.t xdut.xbias.tb xdut.xbias.xn xdut.xbias.yp
 + xdut.xbias.zn xdut.xbias.zp xdut.xcore.sn1 xdut.xcore.sn2 xdut.xfold.rg xdut.xfold.swd
-+ xdut.xfold.trk xdut.xfold.vref xdut.xfold.zt xdut.xout.ng xdut.xout.ob xdut.xout.ox xdut.xout.x1
++ xdut.xfold.trk xdut.xfold.vref xdut.xfold.zt xdut.xfold.swx xdut.xfold.trc xdut.xfold.vbl
++ xdut.xbias.zp2 xdut.xout.ng xdut.xout.ob xdut.xout.ox xdut.xout.x1
 + )
 
 * Terminal nodes of every device, two by two, from the schematics (the extracted core has the
@@ -69,6 +70,10 @@ set pairs = (
 + xdut.vbn xdut.xfold.vref  xdut.vbp xdut.xfold.vref  xdut.vcp xdut.xfold.trk
 + xdut.vcp xdut.xfold.zt  xdut.xfold.rg xdut.xfold.vref  xdut.xfold.swd xdut.xfold.trk
 + xdut.xfold.swd xdut.xfold.vref  xdut.xfold.trk xdut.xfold.zt
++ xdut.xfold.swd xdut.vcn  xdut.xfold.swd xdut.xfold.swx  xdut.vcn xdut.xfold.swx  vss xdut.xfold.swx
++ xdut.xfold.trk xdut.vcn  xdut.xfold.trk xdut.xfold.trc  xdut.vcn xdut.xfold.trc  vss xdut.xfold.trc
++ xdut.xfold.trc xdut.xfold.swd  xdut.ha xdut.xfold.vbl  xdut.hb xdut.xfold.vbl  vss xdut.xfold.vbl
++ vdd xdut.xfold.vbl  xdut.vbp xdut.xfold.vbl
 * Bias
 + bias0 vss  bias0 xdut.xbias.l1  bias0 xdut.xbias.s1  bias1 vss  bias1 xdut.xbias.l2
 + bias1 xdut.xbias.s2  en vss  en xdut.enb  en xdut.vbp  en xdut.vbpf  en xdut.vcp  en xdut.xbias.l0
@@ -88,7 +93,8 @@ set pairs = (
 + xdut.vcn xdut.xbias.npf  xdut.vcn xdut.xbias.xn  xdut.vcn xdut.xbias.zn  xdut.vcp xdut.xbias.yp
 + xdut.vcp xdut.xbias.zp  xdut.xbias.l0 xdut.xbias.nl0  xdut.xbias.l1 xdut.xbias.nl1
 + xdut.xbias.l1 xdut.xbias.s1  xdut.xbias.l2 xdut.xbias.nl2  xdut.xbias.l2 xdut.xbias.s2
-+ xdut.xbias.t xdut.xbias.tb
++ xdut.xbias.t xdut.xbias.tb  xdut.vbpf xdut.xbias.zp2  vdd xdut.xbias.zp2  xdut.vbnf xdut.xbias.zp2
++ xdut.vcp xdut.xbias.zp2  xdut.vbnf vdd
 * Output
 + out vdd  out vss  out xdut.hold  out xdut.xout.ng  out xdut.xout.x1  vdd xdut.xout.ng
 + vdd xdut.xout.ob  vdd xdut.xout.ox  vdd xdut.xout.x1  vss xdut.xout.ob  vss xdut.xout.ox
