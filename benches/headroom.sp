@@ -26,14 +26,14 @@ set pfets = ( $pfets xout.xmpob xout.xmpoa )
 *   xbias.xmcf, xmcg, xmcp, xmcc, xmcn, xmck      enable clamps
 *   xbias.xmtc, xmts, xmtk, xmh1p, xmh1n, xmh2p, xmh2n  output hold, at its rails once settled
 *   xfold.xmct, xmcr, xmcs, xmcb  enable clamps
-*   xout.xmoxc, xmi1p, xmi1n, xmgp1, xmgp2, xmgn1, xmgn2  clamp and output gates
+*   xout.xmoxc, xmgp1, xmgp2, xmgn1, xmgn2  clamp and output gate
 * Left out on one input sign only:
 *   xcore.xmxa, xmxb            the latch's on-side cross device, in triode by design
 *   xcore.xmn1, xmn2, xmp1, xmp2  the input device that is turned off
 *   xout.xmoa, xmpoa            the one that holds OX at its rail, in triode by design
 * A device added to the cells must be added to one of the lists above by hand.
-set skipped_high = ( xcore.xmxa xcore.xmn2 xcore.xmp1 xout.xmpoa xfold.xmba )
-set skipped_low = ( xcore.xmxb xcore.xmn1 xcore.xmp2 xout.xmoa xfold.xmbb )
+set skipped_high = ( xcore.xmxa xcore.xmn2 xcore.xmp1 xout.xmoa xfold.xmba )
+set skipped_low = ( xcore.xmxb xcore.xmn1 xcore.xmp2 xout.xmpoa xfold.xmbb )
 
 * A device under 1 uA is off at that point (the idle pair's tail, its tracking
 * copy, the code leg switched out), so its margin there is not judged.

@@ -30,8 +30,8 @@ XMPTR2 FN2 TRK VDD VDD sky130_fd_pr__pfet_01v8 W=72 L=0.5 nf=8 ad=10.44 as=13.05
 * Fixed fold sources and PMOS cascodes
 XMPF1 FN1 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=113.4 L=0.35 nf=12 ad=16.443 as=19.1835 pd=116.88 ps=136.36  $ 220 uA, 12 fingers of the line's 18 uA diode; L = 0.35 um at twice the first area, for matching without loading FN too much
 XMPF2 FN2 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=113.4 L=0.35 nf=12 ad=16.443 as=19.1835 pd=116.88 ps=136.36
-XMPC1 HA VCP FN1 VDD sky130_fd_pr__pfet_01v8 W=30 L=0.15 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16  $ carries the current of HA, up to about 200 uA
-XMPC2 HB VCP FN2 VDD sky130_fd_pr__pfet_01v8 W=30 L=0.15 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
+XMPC1 HA VCP FN1 VDD sky130_fd_pr__pfet_01v8 W=30 L=0.15 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16  $ up to about 200 uA; two fingers round one drain, since HA costs about 9 ps a femtofarad
+XMPC2 HB VCP FN2 VDD sky130_fd_pr__pfet_01v8 W=30 L=0.15 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
 
 * Bottom sinks and NMOS cascodes
 XMNS1 FP1 VBNF VSS VSS sky130_fd_pr__nfet_01v8 W=72 L=1 nf=10 ad=10.44 as=12.528 pd=74.9 ps=89.88  $ 200 uA, 1.25 I_T; 10 fingers of the line's diode at twenty times the first area for matching, since FP barely moves

@@ -36,27 +36,28 @@ on the schematic of the final cells:
      - Smallest margins (mV), device (common mode)
      - Under 50 mV
    * - tt
-     - XMPT 62.5 (1.7 V), XMNFD 66.7, XMPTR 74.7 (1.3 V), XMNS 79.6 (1.7 V)
+     - XMPT 60.6 (1.7 V), XMPTR 61.1 (1.5 V), XMNFD 66.7
      - none
    * - ss_cold
-     - XMNT -29.9 (0.5 V), XMPT 21.4 (1.5 V), XMNS 58.3 (1.5 V), XMNFD 59.0
+     - XMNT -26.1 (0.5 V), XMPT 26.5 (1.5 V), XMNS 58.4 (1.5 V), XMNFD 59.0
      - XMNT, XMPT
    * - ss_hot
-     - XMPT 53.5 (1.5 V), XMPC 65.1 (0.1 V), XMNFD 77.7, XMNS 78.0 (1.5 V)
+     - XMPT 50.5 (1.5 V), XMPC 63.3 (0.1 V), XMNFD 77.7
      - none
    * - ff_cold
-     - XMNFD 66.6, XMPTR 78.3 (1.5 V), XMNS 82.6 (1.88 V)
+     - XMPTR 62.1 (1.5 V), XMNFD 66.6, XMPF 79.1 (0.1 V)
      - none
    * - ff_hot
-     - XMNFD 70.4, XMP1/XMP2 84.6 (0.1 V), XMN1/XMN2 85.1 (1.88 V)
+     - XMP1/XMP2 54.7 (0.1 V), XMNFD 70.4, XMPTRD 81.7 (1.88 V)
      - none
 
-The two misses are the tails at ss, -40 C and 1.6 V. The NMOS tail is in triode for CM 0.5 V to
-0.65 V, where the NMOS pair has no room yet, and the PMOS tail keeps only 21.4 mV at CM 1.5 V,
-where the switch reference leaves it about 0.1 V and hands its current to the NMOS pair. Both
-are the dead band behind the own row tail_sum, which is pending. A larger switch-reference drop
-(15 kOhm for 0.15 V) gave the PMOS tail 66 mV but cut the tail sum at ss_cold from 0.71 to 0.58,
-so it was not kept. The third attempt at the tail sum (tails at L = 1 um and a PMOS pair of twice
-the width, see the failure note on the dead band) met it, yet left the NMOS tail at -25.9 mV at
-CM 0.5 V and the PMOS tail at 28.0 mV at CM 1.5 V at ss_cold (headroom bench, schematic). The
-receiver still meets every row at that corner.
+The two misses are the tails at ss, -40 C and 1.6 V. The NMOS tail is in triode from CM 0.5 V,
+where the switch starts to hand it current and the NMOS pair has no room yet, and the PMOS tail
+keeps only 26.5 mV at CM 1.5 V, where the switch reference leaves it about 0.1 V. Both are the
+dead band between the pairs. The tails at L = 1 um and the PMOS pair of twice the width now meet
+the tail sum, but no hand-over gives both tails 50 mV there (see the failure note on the dead
+band for the trials). A larger switch-reference drop (15 kOhm for 0.15 V) gave the PMOS tail
+66 mV but cut the tail sum at ss_cold from 0.71 to 0.58 on the earlier cells. The wider PMOS
+pair costs the PMOS inputs at ff_hot and CM 0.1 V, 54.7 mV against 84.6 mV before, and the
+PMOS cascodes, now two fingers round one drain, keep 63.3 mV at ss_hot. The receiver still meets
+every row at ss_cold.

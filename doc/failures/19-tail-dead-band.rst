@@ -224,3 +224,61 @@ reference, to which the output hold is timed, and the enable bench failed at tt 
 combined with the hold's first timer (not rerun with the final timer); and prbs, function and fast
 were never run on it. The cells stay as they were, and the row tail_sum stays pending with this
 attempt as its best figure.
+
+Rebuilt and kept
+----------------
+
+The third attempt was rebuilt on the released cells with the wire loads of the output block and
+the fold, and it is now in the cells. Its PMOS tail diode had to grow from one 10 uA unit to
+eight, because the tail's gate settled too slowly after EN rose (see the failure note on the tail
+diode). The tail sum is 0.822 at ss_cold (``signoff sim signoff/piadif.toml tails --corner
+ss_cold``), 0.883 at sf_cold and 0.885 at fs_cold (``signoff sim signoff/crossings.toml tails
+--corner C``), all on the drawn core. The enable bench at tt gives 106.2 ns with no false ones.
+
+The NMOS tail still leaves the saturation margin short at ss_cold. The headroom bench gives it
+-26.1 mV at CM 0.5 V and the PMOS tail 26.5 mV at CM 1.5 V (``signoff sim signoff/piadif.toml
+headroom --corner ss_cold --schematic``). The worst point of the NMOS tail is where it starts to
+conduct: at CM 0.48 V it carries about 1 uA, SN sits near 10 mV because the NMOS pair has no
+room yet, and its VDSAT is about 33 mV, the weak-inversion floor, so no width helps. A DC sweep of
+the schematic at ss_cold (a copy of the headroom deck, run by hand) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Tail sum
+     - NMOS tail (mV)
+     - PMOS tail (mV)
+   * - None
+     - 0.828
+     - -26.8 at 0.48 V
+     - 28.0 at 1.5 V
+   * - NMOS tail and its diode at twice the width
+     - 0.831
+     - -26.1 at 0.48 V
+     - 30.4 at 1.5 V
+   * - Switch at 800 um
+     - 0.753
+     - -31.8 at 0.48 V
+     - 58.9 at 1.48 V
+   * - Switch at 200 um
+     - 0.815
+     - -18.6 at 0.49 V
+     - -1.2 at 1.5 V
+   * - 20 uA taken from SWD, NMOS tail 1.15 times its diode
+     - 0.791
+     - 5.8 at 0.66 V
+     - 28.6 at 1.5 V
+   * - 30 uA taken from SWD, NMOS tail 1.25 times its diode
+     - 0.762
+     - 13.7 at 0.68 V
+     - 28.9 at 1.5 V
+
+A sink on SWD delays the hand-over, so the NMOS tail starts later and with more room, but the
+NMOS pair then gets less of I_T across the whole dead band and the tail sum falls under 0.8. The
+switch width moves margin from one tail to the other, and the two margins add up to between
+-20 mV and 30 mV. In the sweep without changes the switch starts to hand current to the NMOS tail
+at CM 0.48 V, the PMOS tail keeps 50 mV up to CM 0.70 V, where the switch already takes 82 uA,
+and the NMOS tail reaches 50 mV only at CM 0.79 V. Together the two margins would have to gain
+70 mV to 120 mV, so no hand-over serves both. We kept the plain
+third attempt, and the two margins at ss_cold stay open.

@@ -29,3 +29,5 @@ were not kept either. The benches in benches/ measure the design as it is now.
    18-hold-timer-ratio
    19-tail-dead-band
    20-hysteresis-floor
+   22-tail-diode-settling
+   23-delay-wire-loads

@@ -58,10 +58,15 @@ close to 10 mV or missed it (least 12.8 mV, at ff, −40 °C, 1.6 V), and the ta
 sf and fs at −40 °C (0.786 and 0.790). The run took 12.1 minutes of wall time, and its verdicts
 are SIGNOFF PASS for piadif_core and SIGNOFF OPEN for piadif and the crossings.
 
-Every row of the specification is met at every corner. Two of the project's own rows are open,
-and they stand in `signoff/pending`, which CI prints. The tail sum, the check of the dead band
+Every row of the specification is met at every corner. In that run two of the project's own rows
+were open, and stood in `signoff/pending`, which CI prints. The tail sum, the check of the dead band
 between the two tails at ss, −40 °C and 1.6 V, misses there and at the two cold crossings; a
-third attempt met it but is not in this release. The hysteresis floor misses at ff_cold, where
+third attempt met it. The cells now carry that attempt, with the PMOS tail's diode at eight
+units so that it settles within the output hold, and the tail sum is met at every corner and at
+both cold crossings (least 0.822 at ss_cold, drawn core). With estimated wire loads on the nets
+inside the output block and the fold, the delay is 1.320 ns at tt and 1.479 ns at ss_hot, the
+worst corner (delay bench, drawn core). The table above comes from the CI run on the cells
+before these changes and has not been rerun. The hysteresis floor misses at ff_cold, where
 one of the 30 locked samples keeps 3.8 mV: in 300 samples there, outside CI, 12 parts (4 %) keep
 less than 5 mV at some common mode. The worst trip point stays under 45 mV in all 900 samples of
 `make mismatch` at tt, ss_hot and ff_cold (largest 40.8 mV). The datasheet's Open items and the
@@ -185,7 +190,8 @@ deep n-well, and the PMOS pair in its own n-well.
 
 ![piadif_core](doc/piadif_core.png)
 
-Each input pair is drawn in two rows of ten fingers. The first row runs A B B A A B B A A B, with
+Each input pair is drawn in two rows, of ten fingers for the NMOS pair and twenty for the PMOS
+pair. The first row runs A B B A A B B A A B, with
 a drain between equal fingers and a source between unequal ones, and the second row is the first
 turned by 180°, so both devices share one centroid. The PMOS pair shares its source diffusion, and
 the NMOS pair, whose sources are separate, breaks its diffusion at every source. A dummy finger on
@@ -237,5 +243,5 @@ Every block works at every locked corner with the core drawn and extracted, and 
 model follows the transistors to within 1.4 % at tt. Three faults are planted: the tracking fold
 sources mirrored 1:1 instead of 4:1 (hysteresis_min), the output mirror's standing current left
 out (pwd), both patches of schematic blocks, and one finger of the PMOS pair on the other drain in
-the layout script (lvs). Open: the project's own rows tail_sum and hysteresis_floor, the layout
+the layout script (lvs). Open: the project's own row hysteresis_floor, the layout
 of the four blocks other than the core, and failsafe detection of an open input.
