@@ -43,7 +43,7 @@ set nets = (
 + xdut.xbias.nr xdut.xbias.s1 xdut.xbias.s2 xdut.xbias.t xdut.xbias.tb xdut.xbias.xn xdut.xbias.yp
 + xdut.xbias.zn xdut.xbias.zp xdut.xcore.sn1 xdut.xcore.sn2 xdut.xfold.rg xdut.xfold.swd
 + xdut.xfold.trk xdut.xfold.vref xdut.xfold.zt xdut.xfold.swx xdut.xfold.trc xdut.xfold.vbl
-+ xdut.xbias.zp2 xdut.xout.ng xdut.xout.ob xdut.xout.ox xdut.xout.x1
++ xdut.xbias.zp2 xdut.xout.ng xdut.xout.ob xdut.xout.ox
 + )
 
 * Terminal nodes of every device, two by two, from the schematics (the extracted core has the
@@ -96,11 +96,11 @@ set pairs = (
 + xdut.xbias.t xdut.xbias.tb  xdut.vbpf xdut.xbias.zp2  vdd xdut.xbias.zp2  xdut.vbnf xdut.xbias.zp2
 + xdut.vcp xdut.xbias.zp2  xdut.vbnf vdd
 * Output
-+ out vdd  out vss  out xdut.hold  out xdut.xout.ng  out xdut.xout.x1  vdd xdut.xout.ng
-+ vdd xdut.xout.ob  vdd xdut.xout.ox  vdd xdut.xout.x1  vss xdut.xout.ob  vss xdut.xout.ox
-+ vss xdut.xout.x1  xdut.ha xdut.xout.ox  xdut.hb xdut.xout.ob  xdut.hold xdut.xout.ng
-+ xdut.hold xdut.xout.ox  xdut.vbn xdut.xout.ob  xdut.xout.ng xdut.xout.x1
-+ xdut.xout.ob xdut.xout.ox  xdut.xout.ox xdut.xout.x1
++ out vdd  out vss  out xdut.hold  out xdut.xout.ng  out xdut.xout.ox  vdd xdut.xout.ng
++ vdd xdut.xout.ob  vdd xdut.xout.ox  vss xdut.xout.ob  vss xdut.xout.ox
++ xdut.hb xdut.xout.ox  xdut.ha xdut.xout.ob  xdut.hold xdut.xout.ng
++ xdut.hold xdut.xout.ox  xdut.vbn xdut.xout.ob  xdut.xout.ng xdut.xout.ox
++ xdut.xout.ob xdut.xout.ox
 * Termination
 + ct inn  ct inp
 + )

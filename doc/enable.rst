@@ -127,7 +127,7 @@ rather than being charged above VDD. FP1 and FP2 are clamped to VSS, and so are 
 internal nodes NPF, XN and ZN of the bias lines (ZP and ZT to VDD). In each code leg the enable
 switch sits next to VBP and the code switch under it, so that no node of a leg whose code bit is
 low floats near VSS. In the output NOR, HOLD's PMOS sits on the VDD side, so NG follows OUT down
-before X1 rises and never floats at VDD. Design failures, note 23, has the excursions that each
+before X1 rises and never floats at VDD. Design failures, note 24, has the excursions that each
 of these removed.
 
 Enable testbench
@@ -364,7 +364,7 @@ Not run
 -------
 
 The enable bench was not run with mismatch samples, at codes 1 and 3, or at the other four
-crossings. With XMCV, and again with the changes of note 23, it was run at the five corners and
+crossings. With XMCV, and again with the changes of note 24, it was run at the five corners and
 the 1.98 V crossing only, so the hold's margin at the four crossings above comes from the cells
 before them. The code legs were not checked at codes 0, 1 and 3 after their switches were
 reordered. The enable time at codes other than 2 is not a row, and is above 200 ns at code 0.
