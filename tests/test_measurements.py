@@ -151,3 +151,24 @@ def test_rails_fails_a_transient_that_ended_early(ngspice):
     output = ngspice("rails_garbled.sp", missing_allowed=True)
     for name in ("early_over_mv", "early_under_mv", "early_stress_v"):
         assert figure(output, name) == 999
+
+
+# Stage times of the delay breakdown
+
+def test_stages_times_each_stage_from_the_input(ngspice):
+    output = ngspice("stages_known.sp")
+    assert figure(output, "rise_fold_ps") == pytest.approx(300, abs=5)
+    assert figure(output, "rise_latch_ps") == pytest.approx(600, abs=5)
+    assert figure(output, "rise_ox_ps") == pytest.approx(900, abs=5)
+    assert figure(output, "rise_out_ps") == pytest.approx(1000, abs=5)
+    assert figure(output, "fall_ox_ps") == pytest.approx(1200, abs=5)
+
+
+def test_stages_fail_a_stage_that_never_crosses(ngspice):
+    assert figure(ngspice("stages_known.sp"), "fall_latch_ps") == 9999
+
+
+def test_stages_fail_every_stage_without_an_input_edge(ngspice):
+    output = ngspice("stages_no_input.sp")
+    for stage in ("fold", "latch", "ox", "out"):
+        assert figure(output, f"rise_{stage}_ps") == 9999
