@@ -250,3 +250,137 @@ extracted core in the receiver, with the other blocks on the schematic.
 The macro has no feedback amplifier and no self-biased block. IREF feeds the bias, and the
 replica stacks that set the cascode levels and the switch reference are open loop, so no
 stability or start-up row applies.
+
+Review of the first release
+---------------------------
+
+The first release was measured as it landed, with the core drawn, at the five locked corners, at
+more crossings and under stimulus that the benches do not use. The findings below are the ones
+that missed a row or left a margin. The fixes are in this release, each with the run that covers
+it. Figures after the fix are from the drawn and extracted core with the other blocks on the
+schematic, unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 26 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Hysteresis 9.11 mV at ff, -40 C, 1.6 V, low res and cap, and 41.5 mV at ss, 125 C,
+       1.98 V, high res and cap, on a grid of 0.1 V steps; the trip bench's six common modes
+       missed where the extremes lay.
+     - misses a row at a crossing
+     - The standing current in the latch holds its ratios over the corners, and a bleed line
+       takes less of it where the input transconductance is high (failure note on the
+       hysteresis spread). The trip bench's common modes follow the extremes of the fine grid.
+     - hysteresis_min at ff_cold_1v6_low and hysteresis_max at ss_hot_1v98_high in
+       signoff/crossings.toml; the fine-grid run in Matching and hysteresis
+   * - F2
+     - EN rising at ss, -40 C, 1.98 V: VREF peaked at 2.94 V, forward-biasing the drains of
+       XMCR and XMREP into their n-wells; EN falling pushed FP1 0.24 V under VSS.
+     - reliability
+     - A start clamp holds VREF near VDD while the tail starts; clamps released in order, code
+       legs and the output gate without floating nodes; EN driven from a standard cell in the
+       bench (Enable; failure notes 21 and 24).
+     - over_vdd, under_vss and device_stress at every corner and at ss_cold_1v98_high; the last
+       still misses at the 1.98 V corners (pending)
+   * - F3
+     - With wire loads inside piadif_out the delay at ss_hot became 1.517 ns.
+     - likely miss once drawn
+     - Estimated loads on every internal net of the output and the fold, and between the
+       blocks for a fold drawn beside the core. The output mirror is turned round so that OUT
+       is the NOR of OX and ENB with no inverter between, and the latch runs at L = 0.3 um with
+       short bleeds. The delay is now at most 1.433 ns (ss_hot); the aim of 1.30 ns is not met,
+       because 0.47 ns of it passes before the fold nodes cross (Delay breakdown in the
+       datasheet).
+     - delay at every corner and at the crossings; the breakdown bench
+   * - F4
+     - Hysteresis under mismatch reached 53.1 mV at ss_hot in 30 samples.
+     - margin
+     - None beyond F1; the worst trip point bounds the sum.
+     - trip_point
+   * - F5
+     - The NMOS tail in triode at ss_cold in the dead band, the PMOS tail at 21.5 mV of margin
+       at the top common mode; the tail sum 0.69.
+     - margin
+     - The tails at L = 1 um and the PMOS pair twice as wide (failure note on the dead band):
+       tail_sum now meets 0.8 at every corner and both cold crossings. The NMOS tail keeps
+       -26 mV at ss_cold, CM 0.5 V, where it carries about 1 uA with SN near 10 mV, and no
+       hand-over that keeps the tail sum gives it 50 mV (Headroom).
+     - tail_sum at every corner, sf_cold and fs_cold; the headroom run
+
+Review of the latch-current plan
+--------------------------------
+
+The first plan for F1 made the latch current follow the input transconductance with a replica
+transconductor: a scaled copy of both pairs, weighted by copies of the two tail currents, whose
+gates differed by a 40 mV poly drop, feeding its output into the fold-source line. One reviewer
+who had no part in it worked it against the specification before it was built, with the cells
+and the kit's figures, and reported the cases below. A scratch copy of the plan, run with the
+drawn core before the report came back, gave 54.8 mV to 63.8 mV at ss, 125 C, 1.98 V, high res,
+and the measurements in the failure note on the hysteresis spread then showed that the standing
+current, not the transconductance, set most of the spread. The plan was dropped.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 26 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - P4
+     - With hysteresis sigma of 5.3 mV to 5.9 mV, a nominal floor of 14 mV leaves about 3.4 mV
+       in the least of 30 samples.
+     - likely miss of an own row
+     - Nominal floor above 17 mV. The built change gives 18.1 mV at the least over the corners
+       and crossings, and the least of 30 samples is 13.7 mV at ff_cold.
+     - hysteresis_floor at every corner
+   * - L1
+     - The PMOS replica's gate chain of two PMOS drops needs 1.67 V to 2.32 V at ss, -40 C, so it
+       does not fit at 1.6 V; at CM 0.1 V the hysteresis would fall to about 9 mV at ss_cold.
+     - blocks the specification
+     - Plan dropped. The built bleed line needs one VGS.
+     - headroom run
+   * - L2
+     - The replica drains on VBPF, which sits at 0.39 V at ss, -40 C, 1.6 V and 1.08 V at ff,
+       125 C, 1.98 V, so one replica device runs reversed.
+     - blocks the specification
+     - Plan dropped. No new device lands on VBPF.
+     - headroom run
+   * - L3
+     - The replica gives 114 uA of extra fold current at tt, not 50 uA, for a hysteresis near
+       40 mV.
+     - blocks as written
+     - Plan dropped; the scratch copy gave 33.5 mV to 40.4 mV at tt.
+     - failure note on the hysteresis spread
+   * - L4
+     - The 40 mV drop is IREF times poly, 0.81 to 1.29 of its tt value over the corners, in the
+       direction in which the hysteresis already rose.
+     - likely miss
+     - The built bleed uses a VGS over poly, which falls as the poly resistance rises, so the
+       poly corner now pulls the hysteresis the other way.
+     - hysteresis_min and hysteresis_max at the two crossings
+   * - L5
+     - The tail copies do not see what the tails deliver at the top common mode and in the
+       dead band.
+     - likely miss
+     - The built change puts the switch diode and the tracking copy under cascodes on VCN and
+       trims the tail and the copy, so the tracking follows the tail within 2% (schematic).
+     - trip at every corner over common mode
+   * - L6
+     - Supply 78 uA more at tt, not 60 uA to 70 uA.
+     - margin
+     - The bleed line costs 20 uA.
+     - supply_current
+   * - L7
+     - The bias lines keep their half of the hysteresis sigma.
+     - margin
+     - The sink line is now a copy of the source line, so only one line sets their
+       difference.
+     - hysteresis_floor at every corner

@@ -33,3 +33,4 @@ were not kept either. The benches in benches/ measure the design as it is now.
    22-tail-diode-settling
    23-delay-wire-loads
    24-enable-falling
+   25-hysteresis-spread
