@@ -2,13 +2,13 @@
 
 CONFIG := signoff/piadif.toml
 CORNER ?= tt
-BENCHES := function prbs fast pwd delay spread trip tails enable
+BENCHES := function prbs fast pwd delay spread trip tails enable breakdown trip_grid
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGIC ?= magic
 GDS := build/gds/piadif_core.gds
 
-.PHONY: all patterns tools plot-tools test model model-parameters signoff layout picture plots function $(BENCHES) ss-cold headroom noise mismatch crossings codes
+.PHONY: all patterns tools plot-tools test model model-parameters signoff layout picture plots function $(BENCHES) ss-cold headroom noise mismatch crossings codes grid
 
 all: patterns test
 
@@ -72,7 +72,7 @@ ss-cold: patterns layout
 # Recorded runs outside CI. headroom and noise read devices of the core by name, so they run on
 # the schematic; the others run on what signoff/piadif.toml gives them.
 RECORD_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
-CROSSINGS := sf_cold fs_cold sf_hot fs_hot ss_cold_1v98 ff_hot_1v6 ff_cold_1v6 ss_hot_1v98
+CROSSINGS := sf_cold fs_cold sf_hot fs_hot ss_cold_1v98 ff_hot_1v6 ff_cold_1v6 ss_hot_1v98 ff_cold_1v6_low ss_hot_1v98_high
 
 headroom noise: patterns layout
 	for corner in $(RECORD_CORNERS); do signoff sim $(CONFIG) $@ --corner $$corner --schematic; done
@@ -83,6 +83,18 @@ JOBS ?= 2
 mismatch: patterns layout
 	-for corner in $(MISMATCH_CORNERS); do \
 		signoff sim $(CONFIG) trip --corner $$corner --samples 300 -j $(JOBS) --out build/mc300_$$corner; \
+	done
+
+# The trip bench on a common-mode grid of 0.1 V steps, at the five corners and at the two
+# crossings where the first release missed the hysteresis limits
+GRID_CROSSINGS := ff_cold_1v6_low ss_hot_1v98_high
+
+grid: patterns layout
+	for corner in $(RECORD_CORNERS); do \
+		signoff sim $(CONFIG) trip_grid --corner $$corner --out build/grid_$$corner || exit 1; \
+	done
+	for corner in $(GRID_CROSSINGS); do \
+		signoff sim signoff/sweeps/crossings.toml trip_grid --corner $$corner --out build/grid_$$corner || exit 1; \
 	done
 
 crossings: patterns layout
