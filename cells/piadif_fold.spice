@@ -14,16 +14,12 @@ XMRS VREF VBN VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=
 
 * Tail-current switch and NMOS tail
 XMSW SWD VREF SP SP sky130_fd_pr__pfet_01v8 W=400 L=0.15 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2  $ as wide as both PMOS inputs, so the hand-over is centred on VREF
-* The switch diode and the tracking copy sit under cascodes on VCN, so both see the same low VDS
-* whatever VDD and TRK do. The tail is 8% narrower for the diode's lower VDS.
-XMSWC SWD VCN SWX VSS sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-XMSWD SWX SWD VSS VSS sky130_fd_pr__nfet_01v8 W=160 L=1 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22  $ switch current, 0 to I_T
-XMNT SN SWD VSS VSS sky130_fd_pr__nfet_01v8 W=148 L=1 nf=16 ad=21.46 as=24.1425 pd=152.64 ps=171.72  $ NMOS tail; L = 1 um so it follows the switch from 0.1 V of VDS
+XMSWD SWD SWD VSS VSS sky130_fd_pr__nfet_01v8 W=160 L=1 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22  $ switch current, 0 to I_T
+XMNT SN SWD VSS VSS sky130_fd_pr__nfet_01v8 W=160 L=1 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22  $ NMOS tail; L = 1 um so it follows the switch from 0.1 V of VDS
 
 * Fold current that tracks the NMOS tail
 * The diode sits under a replica of the fold cascode, as in the bias lines.
-XMTRC TRK VCN TRC VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMTR TRC SWD VSS VSS sky130_fd_pr__nfet_01v8 W=41.6 L=1 nf=4 ad=6.032 as=9.048 pd=42.76 ps=64.14  $ quarter copy and 4%, which makes up the PMOS tail's loss at the top common mode
+XMTR TRK SWD VSS VSS sky130_fd_pr__nfet_01v8 W=41.6 L=1 nf=4 ad=6.032 as=9.048 pd=42.76 ps=64.14  $ quarter copy and 4%, which makes up the PMOS tail's loss at the top common mode
 XMPTC TRK VCP ZT VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XMPTRD ZT TRK VDD VDD sky130_fd_pr__pfet_01v8 W=18 L=0.5 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16
 XMPTR1 FN1 TRK VDD VDD sky130_fd_pr__pfet_01v8 W=72 L=0.5 nf=8 ad=10.44 as=13.05 pd=74.32 ps=92.9  $ four times back, one whole NMOS tail into each fold node; L = 0.5 um for matching

@@ -370,8 +370,9 @@ current, not the transconductance, set most of the spread. The plan was dropped.
      - The tail copies do not see what the tails deliver at the top common mode and in the
        dead band.
      - likely miss
-     - The built change puts the switch diode and the tracking copy under cascodes on VCN and
-       trims the tail and the copy, so the tracking follows the tail within 2% (schematic).
+     - The built change mirrors the PMOS tail from the master line directly and makes the
+       tracking copy 4% wider for the tail's loss at the top common mode. The NMOS tail's copy
+       still runs about 8% short at -40 C and 1.6 V, and the bleed line makes up for it there.
      - trip at every corner over common mode
    * - L6
      - Supply 78 uA more at tt, not 60 uA to 70 uA.

@@ -39,11 +39,16 @@ it where the transconductance is high:
 * The sink line is a copy of the fold-source line (XMPFD2, XMPFC2 in piadif_bias), so the
   difference of the two is one line's current and not the difference of two lines.
 * The master PMOS line and its copies are at L = 1 um, and the PMOS tail mirrors the master
-  directly. The switch diode and the tracking copy sit under cascodes on VCN, so both see the
-  same VDS at every supply.
-* With those, the standing current stayed within 78 uA to 93 uA over seven corners and common
-  mode (schematic), and the hysteresis then followed the transconductance, which falls as the
-  temperature rises: 11.6 mV to 36.0 mV.
+  directly. The tracking copy of the NMOS tail is 4% wider, for the PMOS tail's loss at the top
+  common mode.
+* With those, and with the switch diode and the tracking copy under cascodes on VCN, the
+  standing current stayed within 78 uA to 93 uA over seven corners and common mode
+  (schematic), and the hysteresis then followed the transconductance, which falls as the
+  temperature rises: 11.6 mV to 36.0 mV. The cascodes were taken out again once the bleed line
+  below was in: on VCN the switch diode's cascode sat 73 mV inside triode in the hand-over at
+  ss_hot (headroom bench, schematic), a gate of its own (a VGS plus 0.15 V) still left it 58 mV
+  inside, and without them the fine grid moved by under 1.5 mV at ff, -40 C, 1.6 V, low res,
+  ss, 125 C, 1.98 V, high res, ss_cold, ff_hot and tt (drawn core).
 * The bleed now takes 3.2 times (20 uA less VBL/RBL), where VBL/RBL is a diode's VGS over a
   50 kOhm poly resistor. It is largest when cold and at low res, so the bleed is smallest there,
   and the latch keeps more of the standing current where the transconductance is high. No loop
