@@ -42,7 +42,7 @@ set nets = (
 + xdut.xbias.l1 xdut.xbias.l2 xdut.xbias.nl0 xdut.xbias.nl1 xdut.xbias.nl2 xdut.xbias.npf
 + xdut.xbias.nr xdut.xbias.s1 xdut.xbias.s2 xdut.xbias.t xdut.xbias.tb xdut.xbias.xn xdut.xbias.yp
 + xdut.xbias.zn xdut.xbias.zp xdut.xcore.sn1 xdut.xcore.sn2 xdut.xfold.rg xdut.xfold.swd
-+ xdut.xfold.trk xdut.xfold.vref xdut.xfold.zt xdut.xfold.swx xdut.xfold.trc xdut.xfold.vbl
++ xdut.xfold.trk xdut.xfold.vref xdut.xfold.zt xdut.xfold.vbl
 + xdut.xbias.zp2 xdut.xout.ng xdut.xout.ob xdut.xout.ox
 + )
 
@@ -70,9 +70,7 @@ set pairs = (
 + xdut.vbn xdut.xfold.vref  xdut.vbp xdut.xfold.vref  xdut.vcp xdut.xfold.trk
 + xdut.vcp xdut.xfold.zt  xdut.xfold.rg xdut.xfold.vref  xdut.xfold.swd xdut.xfold.trk
 + xdut.xfold.swd xdut.xfold.vref  xdut.xfold.trk xdut.xfold.zt
-+ xdut.xfold.swd xdut.vcn  xdut.xfold.swd xdut.xfold.swx  xdut.vcn xdut.xfold.swx  vss xdut.xfold.swx
-+ xdut.xfold.trk xdut.vcn  xdut.xfold.trk xdut.xfold.trc  xdut.vcn xdut.xfold.trc  vss xdut.xfold.trc
-+ xdut.xfold.trc xdut.xfold.swd  xdut.ha xdut.xfold.vbl  xdut.hb xdut.xfold.vbl  vss xdut.xfold.vbl
++ xdut.ha xdut.xfold.vbl  xdut.hb xdut.xfold.vbl  vss xdut.xfold.vbl
 + vdd xdut.xfold.vbl  xdut.vbp xdut.xfold.vbl
 * Bias
 + bias0 vss  bias0 xdut.xbias.l1  bias0 xdut.xbias.s1  bias1 vss  bias1 xdut.xbias.l2
