@@ -38,7 +38,8 @@ set grid = ( 0.1 0.9 $&level )
 * Every node of the macro, checked against the rails
 set nets = (
 + bias0 bias1 ct en inn inp iref out xdut.enb xdut.fn1 xdut.fn2 xdut.fp1 xdut.fp2 xdut.ha xdut.hb
-+ xdut.hold xdut.sn xdut.sp xdut.vbn xdut.vbnf xdut.vbp xdut.vbpf xdut.vcn xdut.vcp xdut.xbias.l0
++ xdut.hold xdut.sn xdut.sp xdut.vbt xdut.xbias.t0 xdut.xbias.tn0 xdut.xbias.t1 xdut.xbias.tn1
++ xdut.xbias.ts1 xdut.xbias.t2 xdut.xbias.tn2 xdut.xbias.ts2 xdut.vbn xdut.vbnf xdut.vbp xdut.vbpf xdut.vcn xdut.vcp xdut.xbias.l0
 + xdut.xbias.l1 xdut.xbias.l2 xdut.xbias.nl0 xdut.xbias.nl1 xdut.xbias.nl2 xdut.xbias.npf
 + xdut.xbias.nr xdut.xbias.s1 xdut.xbias.s2 xdut.xbias.t xdut.xbias.tb xdut.xbias.xn xdut.xbias.yp
 + xdut.xbias.zn xdut.xbias.zp xdut.xcore.sn1 xdut.xcore.sn2 xdut.xfold.rg xdut.xfold.swd
@@ -93,6 +94,14 @@ set pairs = (
 + xdut.xbias.l1 xdut.xbias.s1  xdut.xbias.l2 xdut.xbias.nl2  xdut.xbias.l2 xdut.xbias.s2
 + xdut.xbias.t xdut.xbias.tb  xdut.vbpf xdut.xbias.zp2  vdd xdut.xbias.zp2  xdut.vbnf xdut.xbias.zp2
 + xdut.vcp xdut.xbias.zp2  xdut.vbnf vdd
++ xdut.xbias.t0 iref  xdut.xbias.t0 xdut.xbias.tn0  iref xdut.xbias.tn0  vss xdut.xbias.tn0
++ vss xdut.xbias.t0  xdut.xbias.t1 iref  xdut.xbias.t1 xdut.xbias.tn1  iref xdut.xbias.tn1
++ vss xdut.xbias.tn1  vss xdut.xbias.t1  xdut.xbias.t2 iref  xdut.xbias.t2 xdut.xbias.tn2
++ iref xdut.xbias.tn2  vss xdut.xbias.tn2  vss xdut.xbias.t2  xdut.vbt en  xdut.vbt xdut.xbias.t0
++ en xdut.xbias.t0  xdut.vbt xdut.xbias.ts1  en xdut.xbias.ts1  xdut.xbias.ts1 bias0
++ xdut.xbias.ts1 xdut.xbias.t1  bias0 xdut.xbias.t1  vss xdut.xbias.ts1  xdut.vbt xdut.xbias.ts2
++ en xdut.xbias.ts2  xdut.xbias.ts2 bias1  xdut.xbias.ts2 xdut.xbias.t2  bias1 xdut.xbias.t2
++ vss xdut.xbias.ts2  xdut.vbt vdd  vss xdut.vbt  xdut.sp xdut.vbt  en vdd
 * Output
 + out vdd  out vss  out xdut.hold  out xdut.xout.ng  out xdut.xout.ox  vdd xdut.xout.ng
 + vdd xdut.xout.ob  vdd xdut.xout.ox  vss xdut.xout.ob  vss xdut.xout.ox

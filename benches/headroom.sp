@@ -11,19 +11,19 @@ VPAT pattern 0 PWL(0 -1 2n -1 2.2n 1)
 .control
 * Devices meant to be saturated, by model
 set nfets = ( xcore.xmn1 xcore.xmn2 xcore.xmda xcore.xmdb xcore.xmxa xcore.xmxb )
-set nfets = ( $nfets xfold.xmrs xfold.xmswc xfold.xmswd xfold.xmnt xfold.xmtrc xfold.xmtr xfold.xmbl xfold.xmns1 xfold.xmns2 xfold.xmnc1 xfold.xmnc2 xfold.xmba xfold.xmbb )
-set nfets = ( $nfets xbias.xmrt xbias.xmlt0 xbias.xmlt1 xbias.xmlt2 xbias.xmnb xbias.xmnpf xbias.xmnfc xbias.xmnfd xbias.xmnct xbias.xmncp )
+set nfets = ( $nfets xfold.xmrs xfold.xmswd xfold.xmnt xfold.xmtr xfold.xmbl xfold.xmns1 xfold.xmns2 xfold.xmnc1 xfold.xmnc2 xfold.xmba xfold.xmbb )
+set nfets = ( $nfets xbias.xmrt xbias.xmlt0 xbias.xmlt1 xbias.xmlt2 xbias.xmtlt0 xbias.xmtlt1 xbias.xmtlt2 xbias.xmnb xbias.xmnpf xbias.xmnfc xbias.xmnfd xbias.xmnct xbias.xmncp )
 set nfets = ( $nfets xout.xmob xout.xmoa xout.xmok )
 set pfets = ( xcore.xmp1 xcore.xmp2 )
 set pfets = ( $pfets xfold.xmpt xfold.xmbs xfold.xmrep xfold.xmsw xfold.xmptc xfold.xmptrd xfold.xmptr1 xfold.xmptr2 xfold.xmpf1 xfold.xmpf2 xfold.xmpc1 xfold.xmpc2 )
-set pfets = ( $pfets xbias.xmpm xbias.xmpn xbias.xmpfc xbias.xmpfd xbias.xmpfd2 xbias.xmpfc2 xbias.xmpcn xbias.xmpct )
+set pfets = ( $pfets xbias.xmtd xbias.xmpm xbias.xmpn xbias.xmpfc xbias.xmpfd xbias.xmpfd2 xbias.xmpfc2 xbias.xmpcn xbias.xmpct )
 set pfets = ( $pfets xout.xmpob xout.xmpoa )
 
 * Left out at every point:
-*   xbias.xmrb, xmlb0 to xmlb2  lower halves of the self-cascodes, in triode by design
+*   xbias.xmrb, xmlb0 to xmlb2, xmtlb0 to xmtlb2  lower halves of the self-cascodes, in triode by design
 *   xbias.xmncr, xmpcr          set the cascode levels, in triode by design
-*   xbias.xmb1, xmb2, xme0 to xme2, xmenp, xmenn  code and enable switches
-*   xbias.xmcf, xmcg, xmcp, xmcc, xmcn, xmck, xmcd, xmce, xmcx, xmcy  enable clamps
+*   xbias.xmb1, xmb2, xme0 to xme2, xmtb1, xmtb2, xmte0 to xmte2, xmenp, xmenn  code and enable switches
+*   xbias.xmcf, xmcg, xmcp, xmcc, xmcn, xmck, xmcd, xmce, xmcx, xmcy, xmcb  enable clamps
 *   xbias.xmtc, xmts, xmtk, xmh1p, xmh1n, xmh2p, xmh2n  output hold, at its rails once settled
 *   xfold.xmct, xmcr, xmcs, xmcz, xmcb1, xmcb2, xmcv  enable clamps
 *   xout.xmoxc, xmgp1, xmgp2, xmgn1, xmgn2  clamp and output gate

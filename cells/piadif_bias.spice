@@ -1,5 +1,5 @@
 * Piadif bias: self-cascode mirror from IREF, code legs, bias lines and enable
-.subckt piadif_bias IREF EN BIAS0 BIAS1 VBP VBPF VBN VBNF VCP VCN ENB HOLD VDD VSS
+.subckt piadif_bias IREF EN BIAS0 BIAS1 VBP VBT VBPF VBN VBNF VCP VCN ENB HOLD VDD VSS
 
 * Enable inverter
 XMENP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -24,13 +24,29 @@ XMLB2 NL2 IREF VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8
 XME2 VBP EN S2 VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XMB2 S2 BIAS1 L2 VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
+* PMOS tail line, 80 uA at code 2, from code legs of its own
+* The tail's 640/1 gate is 5 pF. On the master line it made VBP settle 70 ns after EN and the
+* output hold end after 190 ns, and a diode fed from VBN moved I_T 9% between corners, so the
+* tail's diode takes twice the master's units straight from IREF.
+XMTLT0 T0 IREF TN0 VSS sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XMTLB0 TN0 IREF VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMTE0 VBT EN T0 VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XMTLT1 T1 IREF TN1 VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMTLB1 TN1 IREF VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTE1 VBT EN TS1 VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XMTB1 TS1 BIAS0 T1 VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XMTLT2 T2 IREF TN2 VSS sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XMTLB2 TN2 IREF VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMTE2 VBT EN TS2 VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XMTB2 TS2 BIAS1 T2 VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XMTD VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 W=320 L=1 nf=16 ad=46.4 as=52.2 pd=324.64 ps=365.22  $ half the tail
+XMCB VBT EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * Master PMOS line, 40 uA at code 2
-* Units of 40/1 throughout, so the copies keep their ratio when their VSD differs from the
-* master's (VDD - VBN is 0.9 V to 1.3 V against the master's 1 V).
-XMPM VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 W=160 L=1 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9  $ four 10 uA units
+XMPM VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 W=80 L=0.5 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.7  $ four 10 uA units of 20/0.5
 
 * NMOS sink line
-XMPN VBN VBP VDD VDD sky130_fd_pr__pfet_01v8 W=80 L=1 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74
+XMPN VBN VBP VDD VDD sky130_fd_pr__pfet_01v8 W=40 L=0.5 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
 XMNB VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16  $ two 10 uA units of 5/0.5
 
 * Fold source and sink lines, 18 uA and 20 uA
@@ -48,7 +64,7 @@ XMNFC VBNF VCN ZN VSS sky130_fd_pr__nfet_01v8 W=3.6 L=0.15 nf=1 ad=1.044 as=1.04
 XMNFD ZN VBNF VSS VSS sky130_fd_pr__nfet_01v8 W=7.2 L=1 nf=1 ad=2.088 as=2.088 pd=14.98 ps=14.98  $ one finger of the fold sinks
 
 * Cascode gates
-XMPCN VCN VBP VDD VDD sky130_fd_pr__pfet_01v8 W=40 L=1 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
+XMPCN VCN VBP VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMNCT VCN VCN XN VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ replica of the NMOS cascodes at their mean density
 XMNCR XN VCN VSS VSS sky130_fd_pr__nfet_01v8 W=0.7 L=1 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98  $ in triode, sets FP near 0.25 V
 XMNCP VCP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58

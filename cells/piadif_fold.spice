@@ -1,11 +1,10 @@
 * Piadif fold: tails, tail-current switch, fold sources, sinks and cascodes
-.subckt piadif_fold SP SN FN1 FN2 FP1 FP2 HA HB VBP VBPF VBN VBNF VCP VCN EN ENB VDD VSS
+.subckt piadif_fold SP SN FN1 FN2 FP1 FP2 HA HB VBP VBT VBPF VBN VBNF VCP VCN EN ENB VDD VSS
 
 * PMOS tail
-* L = 1 um, so the tail loses 7% of its current over common mode instead of 12%. It mirrors the
-* master line directly, because every mirror between IREF and the tail moves I_T, and with it the
-* standing current in the latch, from corner to corner (a diode fed from VBN gave 146 uA to 174 uA).
-XMPT SP VBP VDD VDD sky130_fd_pr__pfet_01v8 W=640 L=1 nf=32 ad=92.8 as=98.6 pd=649.28 ps=689.86  $ 16 units of 40/1, I_T = 160 uA, VDSsat near 0.1 V
+* L = 1 um, so the tail loses 7% of its current over common mode instead of 12%. Its diode is in
+* piadif_bias.
+XMPT SP VBT VDD VDD sky130_fd_pr__pfet_01v8 W=640 L=1 nf=32 ad=92.8 as=98.6 pd=649.28 ps=689.86  $ 16 units of 40/1, I_T = 160 uA, VDSsat near 0.1 V
 
 * Switch reference, a replica of the PMOS pair's upper limit
 XMREP RG RG VDD VDD sky130_fd_pr__pfet_01v8 W=25 L=0.15 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74  $ switch density at I_T, so VSG matches the switch
@@ -44,7 +43,7 @@ XMNC2 FN2 VCN FP2 VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=2 ad=2.9 as=5.8 pd=
 * latch keeps more of its standing current exactly where the transconductance is high.
 XMBA HA VBL VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.25 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 3.2 times the line, 32 uA at tt
 XMBB HB VBL VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.25 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMBS VBL VBP VDD VDD sky130_fd_pr__pfet_01v8 W=80 L=1 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74  $ two units, 20 uA
+XMBS VBL VBP VDD VDD sky130_fd_pr__pfet_01v8 W=40 L=0.5 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16  $ two units, 20 uA
 XRBL VBL VSS sky130_fd_pr__res_generic_po w=0.5 l=518  $ 50 kOhm, about 10 uA at tt
 XMBL VBL VBL VSS VSS sky130_fd_pr__nfet_01v8 W=2.5 L=0.25 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ short, so the bleeds add little to HA and HB
 
