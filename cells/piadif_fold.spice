@@ -37,14 +37,15 @@ XMNC1 FN1 VCN FP1 VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=2 ad=2.9 as=5.8 pd=
 XMNC2 FN2 VCN FP2 VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
 * Latch bleed
-* The hysteresis is the latch's trip current over the input transconductance, which falls as the
-* temperature rises and as the poly resistance falls. The bleed takes 20 uA less VBL/RBL from a
-* diode, and VBL/RBL is a VGS over a poly resistor, which grows when cold and at low res, so the
-* latch keeps more of its standing current exactly where the transconductance is high.
-XMBA HA VBL VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.25 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 3.2 times the line, 32 uA at tt
+* The hysteresis is the latch's trip current over the input transconductance, which is highest
+* when cold. Each bleed mirrors the diode XMBL, which carries 20 uA less VBL/RBL, a VGS over a poly
+* resistor that grows when cold and at low res, so the latch keeps more of its standing current
+* where the transconductance is high. The short bleeds sit at HA's 1 V against the diode's 0.72 V,
+* so they carry about 4.3 times the diode (31 uA at tt), and the ratio follows HA's level too.
+XMBA HA VBL VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.25 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 3.2 times the diode's width
 XMBB HB VBL VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.25 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMBS VBL VBP VDD VDD sky130_fd_pr__pfet_01v8 W=40 L=0.5 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16  $ two units, 20 uA
-XRBL VBL VSS sky130_fd_pr__res_generic_po w=0.5 l=518  $ 50 kOhm, about 10 uA at tt
+XRBL VBL VSS sky130_fd_pr__res_generic_po w=0.5 l=518  $ 1036 squares, 56 kOhm at tt at this width, 12.8 uA
 XMBL VBL VBL VSS VSS sky130_fd_pr__nfet_01v8 W=2.5 L=0.25 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ short, so the bleeds add little to HA and HB
 
 * Enable clamps
@@ -59,7 +60,7 @@ XMCB2 FP2 ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd
 * When EN rises, the PMOS tail charges SP and the switch's gate carries VREF up with it, from VDD,
 * faster than XMRS can pull it back. This device sinks that charge once VREF passes about VBP plus
 * a threshold, which is near VDD at every corner, and stays off in operation, where VREF is at
-* most 0.35 V above VBP.
+* most 0.41 V above VBP (ff_hot, 0.9 nA through it).
 XMCV VSS VBP VREF VDD sky130_fd_pr__pfet_01v8 W=40 L=0.5 nf=4 ad=5.8 as=8.7 pd=42.32 ps=63.48  $ L as the master line XMPM, at half its width; 50 uA to 60 uA at the peak of the kick. At L = 0.15 um it would leak microamps with EN low at ff, 125 C
 
 * Wire loads, for a fold of about 40 um by 100 um beside the core
