@@ -14,7 +14,7 @@ VPAT pattern 0 PWL(0 -0.12)
 .control
 * The extremes over the corners lie at the ends, in the hand-over and just above it
 let upper = top - 0.2
-set modes = ( 0.1 0.6 0.8 0.9 1.0 1.2 1.4 $&upper $&top )
+set modes = ( 0.1 0.6 0.7 0.8 0.9 1.0 1.2 1.4 $&upper $&top )
 .include trip.inc
 .endc
 .end
