@@ -27,7 +27,7 @@ Results
 -------
 
 Smallest margins over the grid, from one run of the headroom bench at each of the five corners
-on the schematic of the final cells:
+on the schematic of the final cells (`make headroom`):
 
 .. list-table::
    :header-rows: 1
@@ -36,28 +36,29 @@ on the schematic of the final cells:
      - Smallest margins (mV), device (common mode)
      - Under 50 mV
    * - tt
-     - XMPT 60.6 (1.7 V), XMPTR 61.1 (1.5 V), XMNFD 66.7
+     - XMPTR 54.1 (1.5 V), XMPT 62.2 (1.7 V), XMNFD 66.8
      - none
    * - ss_cold
-     - XMNT -26.1 (0.5 V), XMPT 26.5 (1.5 V), XMNS 58.4 (1.5 V), XMNFD 59.0
-     - XMNT, XMPT
+     - XMNT -26.9 (0.5 V), XMPT 20.8 (1.5 V), XMPTR 45.1 (0.9 V)
+     - XMNT, XMPT, XMPTR
    * - ss_hot
-     - XMPT 50.5 (1.5 V), XMPC 63.3 (0.1 V), XMNFD 77.7
+     - XMPT 52.2 (1.5 V), XMNS 73.7 (1.5 V), XMNFD 73.8
      - none
    * - ff_cold
-     - XMPTR 62.1 (1.5 V), XMNFD 66.6, XMPF 79.1 (0.1 V)
+     - XMPTR 51.5 (1.5 V), XMNFD 68.8, XMPF 75.1 (0.1 V)
      - none
    * - ff_hot
-     - XMP1/XMP2 54.7 (0.1 V), XMNFD 70.4, XMPTRD 81.7 (1.88 V)
+     - XMP1/XMP2 63.0 (0.1 V), XMNFD 64.4, XMN1 78.5 (1.88 V)
      - none
 
-The two misses are the tails at ss, -40 C and 1.6 V. The NMOS tail is in triode from CM 0.5 V,
-where the switch starts to hand it current and the NMOS pair has no room yet, and the PMOS tail
-keeps only 26.5 mV at CM 1.5 V, where the switch reference leaves it about 0.1 V. Both are the
-dead band between the pairs. The tails at L = 1 um and the PMOS pair of twice the width now meet
-the tail sum, but no hand-over gives both tails 50 mV there (see the failure note on the dead
-band for the trials). A larger switch-reference drop (15 kOhm for 0.15 V) gave the PMOS tail
-66 mV but cut the tail sum at ss_cold from 0.71 to 0.58 on the earlier cells. The wider PMOS
-pair costs the PMOS inputs at ff_hot and CM 0.1 V, 54.7 mV against 84.6 mV before, and the
-PMOS cascodes, now two fingers round one drain, keep 63.3 mV at ss_hot. The receiver still meets
-every row at ss_cold.
+The misses are all at ss, -40 C and 1.6 V. The tracking sources keep 45.1 mV at CM 0.9 V, where
+they carry the whole NMOS tail and 4% more, the trim that makes up for the PMOS tail's loss at the
+top common mode. The other two are the tails. The NMOS tail is in triode from CM 0.5 V, where the
+switch starts to hand it current and the NMOS pair has no room yet, and the PMOS tail keeps only
+20.8 mV at CM 1.5 V, where the switch reference leaves it about 0.1 V. Both are the dead band
+between the pairs. The tails at L = 1 um and the PMOS pair of twice the width meet the tail sum,
+but no hand-over gives both tails 50 mV there (see the failure note on the dead band for the
+trials). A larger switch-reference drop (15 kOhm for 0.15 V) gave the PMOS tail 66 mV but cut the
+tail sum at ss_cold from 0.71 to 0.58 on earlier cells. The receiver still meets every row of
+the specification at ss_cold, and the misses stand in signoff/pending under the project's own
+key headroom.

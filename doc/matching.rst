@@ -81,10 +81,76 @@ tried, all at the five corners (trip bench, nominal, and the sensitivity runs ab
    at ss_cold and a floor of 2.2 mV.
 #. L = 0.4 um in two fingers a device, 1.6 um for the diodes and 1.97 um for the cross-coupled
    devices, a 10 uA bleed, PMOS cascodes of 30 um and the fold sources at L = 0.35 um (drawn
-   core). This is the circuit as it stands.
+   core). This was the first release.
+#. L = 0.3 um in two fingers a device, 1.2 um for the diodes and 1.58 um for the cross-coupled
+   devices (a ratio of 1.32), with the bleed line below at L = 0.25 um (drawn core). The shorter
+   latch and bleeds took 0.18 ns off the delay at ss_hot, and the least of 30 samples at ff_cold
+   stayed above 10 mV. This is the circuit as it stands.
 
-The bleed (XMBA, XMBB in piadif_fold, one 10 uA unit of the VBN line on each node) takes part of
-the standing current past the latch, so the same hysteresis needs a stronger cross-coupled pair.
+The bleed (XMBA, XMBB in piadif_fold) takes part of the standing current past the latch, so the
+same hysteresis needs a stronger cross-coupled pair, and it now sets how the latch current moves
+over the corners (next section).
+
+Hysteresis over the whole range
+-------------------------------
+
+The hysteresis is the latch's trip current over the input transconductance. The trip current
+follows the standing current in each latch node, and the hysteresis grows faster than that
+current (15.7% more for 12% more current at tt). The transconductance of both pairs is highest
+when cold, so a latch current that IREF fixes gives a hysteresis that rises with temperature, and
+on the first release every mirror between IREF and the latch moved the standing current too
+(51 uA to 100 uA over the corners and common mode). The failure note on the hysteresis spread
+has the measurements. The present cells hold the standing current's ratios over the corners
+(the sink line is a copy of the fold-source line, the PMOS tail has code legs of its own from
+IREF, the tracking copy is trimmed for the tail's loss at the top common mode) and take a bleed
+from each latch node that is smallest where the transconductance is largest:
+
+.. code-block:: text
+
+    bleed = 4.3 x (20 uA - VGS(XMBL) / RBL)       (at tt, 31 uA on each latch node)
+
+VGS over a poly resistor grows when cold and at low poly resistance, which is where the pairs'
+transconductance is high, so the latch keeps more of its current there. The bleed line is fed from
+VBP and closes no loop.
+
+The trip bench on a grid of 0.1 V steps from 0.1 V to VDD - 0.1 V (`make grid`, drawn core, no
+mismatch) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Least (mV), at CM
+     - Largest (mV), at CM
+   * - tt
+     - 22.2 at 1.0 V
+     - 26.7 at 1.3 V
+   * - ss_cold
+     - 23.8 at 0.1 V
+     - 35.1 at 0.7 V
+   * - ss_hot
+     - 20.0 at 0.9 V
+     - 24.0 at 1.3 V
+   * - ff_cold
+     - 23.0 at 1.2 V
+     - 27.4 at 1.4 V
+   * - ff_hot
+     - 17.2 at 1.88 V
+     - 23.4 at 0.1 V
+   * - ff, -40 C, 1.6 V, low res and cap
+     - 20.0 at 1.5 V
+     - 24.5 at 0.4 V
+   * - ss, 125 C, 1.98 V, high res and cap
+     - 19.4 at 1.2 V
+     - 24.7 at 1.7 V
+
+On the first release the same grid gave 9.11 mV and 41.5 mV at the two crossings. Over all seven
+the hysteresis now lies between 17.2 mV and 35.1 mV, inside the aim of 17 mV to 36 mV that lets
+the floor of 5 mV hold under mismatch. The largest value is in the hand-over at ss_cold, where the
+two tails share little current and the transconductance dips. The trip bench's own common modes
+(0.1, 0.6, 0.7, 0.8, 0.9, 1.0, 1.2 and 1.4 V, VDD - 0.3 V and VDD - 0.1 V) take in every extreme of
+this grid or a point within 1.2 mV of it. A scratch run of the same grid at sf and fs, both
+temperatures and both supply ends, reported in Design review, gave 21.4 mV to 31.9 mV.
 
 Results over 30 samples
 -----------------------
