@@ -385,3 +385,74 @@ current, not the transconductance, set most of the spread. The plan was dropped.
      - The sink line is now a copy of the source line, so only one line sets their
        difference.
      - hysteresis_floor at every corner
+
+Review of the latch-current change
+----------------------------------
+
+The change as built (the sink line copied from the fold-source line, the PMOS tail and the master
+line at L = 1 um with the tail on VBP, cascodes on the switch diode and the tracking copy, the
+bleed line, the latch at L = 0.3 um) was read by a second reviewer who had no part in it, against
+the specification and with runs of the project's benches on a copy of the cells. The findings
+and what became of them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 26 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - The PMOS tail's 640/1 gate on VBP made VBP settle 70 ns after EN at ss_cold and the output
+       hold end 193 ns after it, so the enable bench's delay window overlapped the hold and
+       enable_time, disabled_output and enable_false_ones printed 999 at ss_cold; 175.7 ns at tt.
+     - blocks own rows
+     - The tail's diode moved to piadif_bias with code legs of its own from IREF, at twice the
+       master's units, and the master line went back to L = 0.5 um. The enable time is now
+       87 ns to 112 ns over the five corners and the ss, -40 C, 1.98 V crossing.
+     - enable_time, disabled_output and enable_false_ones at every corner and at
+       ss_cold_1v98_high
+   * - B2
+     - The nodes between the new cascodes and the switch diode and tracking copy floated while
+       disabled and went 310 mV to 362 mV under VSS when EN fell.
+     - blocks own rows
+     - The cascodes were taken out: one on VCN sat in triode in the hand-over when hot, and the
+       hysteresis on the fine grid moved by under 1.5 mV without them.
+     - under_vss and device_stress at every corner
+   * - B3
+     - The bleed comments gave 50 kOhm and 3.2 times the line; the resistor is 56 kOhm at its
+       0.5 um width and the bleeds carry 4.3 times the diode, because they sit at HA's 1 V against
+       the diode's 0.72 V, so the bleed follows HA's level as well.
+     - wrong claim
+     - Comments corrected. The bleeds stay at L = 0.25 um, which took capacitance off HA and HB;
+       longer bleeds at the same ratio would follow VBL/RBL more closely.
+     - the fine-grid run in Matching and hysteresis
+   * - B4
+     - RBL is a fixed resistor, so at code 0 the bleed line's 10 uA is less than VBL/RBL and the
+       bleed turns off (19.9 mV to 26.0 mV at ss, 125 C, 1.98 V, high res, code 0, schematic);
+       the datasheet said that every bias current scales with the code.
+     - wrong claim
+     - The datasheet says so now. Code 0 does not hold 400 Mb/s at any corner in any case
+       (Bias codes).
+     - datasheet, Connecting the macro
+   * - B5
+     - At ss_cold the PMOS tail keeps 23.4 mV and the tracking sources 46.4 mV of saturation
+       margin; on the built version the switch diode's cascode was in triode at ff_hot.
+     - margin
+     - The cascode is gone. The tails and tracking sources at ss_cold stand in signoff/pending
+       under the project's key headroom.
+     - the headroom run
+   * - B6
+     - The start clamp's comment gave VREF at most 0.35 V above VBP in operation; it is 0.406 V
+       at ff_hot.
+     - none
+     - Comment corrected.
+     -
+
+What held, from the reviewer's runs on that version: the hysteresis on the fine grid stayed
+between 19.4 mV and 31.9 mV at sf and fs at both temperatures and at the other crossings, the
+least hysteresis of the 30 locked samples at ff_cold was 14.9 mV and the worst trip point
+30.1 mV there, the supply current at tt is about 1.13 mA, and no node of the change is
+self-biased: the bleed line is a set current into a diode and a resistor in parallel.
