@@ -4,14 +4,15 @@ Piadif LVDS receiver
 Piadif is an LVDS receiver hard macro for SKY130. It takes a differential input of ±100 mV or more
 at 400 Mb/s, at any common mode from 0.1 V to VDD − 0.1 V, and gives a CMOS output that drives
 one sky130_fd_sc_hd flip-flop. It works from 1.6 V to 1.98 V and from −40 °C to 125 °C, takes
-about 1.1 mA at 1.8 V, and has about 20 mV of hysteresis, so a slow or idle input does not
-chatter.
+about 1.1 mA at 1.8 V, and has 17 mV to 35 mV of hysteresis over every process, poly corner,
+supply and temperature, so a slow or idle input does not chatter.
 
 An NMOS and a PMOS input pair work side by side, so one of them always has headroom. A tail
 switch hands the tail current to the NMOS pair as the common mode rises. Both pairs are folded
 into two latch nodes, HA and HB, where a diode and cross-coupled load gives the hysteresis. The
-fold sources carry a copy of the switched NMOS tail, so the standing current in the latch, and with
-it the hysteresis, stays flat over common mode. An output mirror and a gate make the CMOS output.
+fold sources carry a copy of the switched NMOS tail, so the standing current in the latch stays
+flat over common mode, and a bleed on each latch node, smallest when cold and at low poly
+resistance, makes the latch's trip current follow the pairs' transconductance over the corners. An output mirror and a gate make the CMOS output.
 A 100 Ω centre-tapped poly termination and a cascoded bias mirror with a 2-bit code complete the
 macro.
 
@@ -94,7 +95,8 @@ above VSS at tt, 0.91 V at ss_cold and 0.87 V at ff_hot (an operating point of t
 20 µA in, EN high and CM 0.9 V, from a short deck run by hand on the model bench's netlists of
 those corners; the deck was not kept), so the reference must be a current source into the pin that keeps
 its output within about 0.7 V of VDD at 1.6 V, for example a PMOS mirror from a band-gap current.
-Every bias current in the macro scales with IREF. The macro draws IREF even when EN is low, so a
+Every bias current in the macro scales with IREF except one part of the latch bleed, a VGS over
+a poly resistor (see Matching and hysteresis), so the hysteresis does not scale with IREF. The macro draws IREF even when EN is low, so a
 chip that needs the full power-down must switch the reference off too.
 
 **CT.** The termination is two 50 Ω poly halves from INP and INN to CT. The pin can be left open.
@@ -107,7 +109,9 @@ bias lines have settled and then follows the input; see Enable and disable below
 
 **Bias code.** BIAS1 and BIAS0 set the bias current to 0.50, 0.75, 1.00 or 1.25 of nominal for
 codes 0 to 3. Code 2 is the default, and every figure of this datasheet is at code 2 unless a table
-says otherwise. The bias-code table below gives the delay and supply current of each code and the
+says otherwise. The latch bleed's VGS over its poly resistor does not scale with the code, so at
+code 0 the bleed line's 10 uA is less than that part and the bleeds turn off. The hysteresis at
+codes other than 2 was not measured on the final cells. The bias-code table below gives the delay and supply current of each code and the
 corners at which each holds 400 Mb/s.
 
 Results
