@@ -4,8 +4,10 @@ Piadif is an LVDS receiver hard macro for SKY130. It receives a ±100 mV differe
 400 Mb/s with no bit errors at any input common mode from 0.1 V to VDD − 0.1 V, on a 1.6 V to
 1.98 V supply from −40 °C to 125 °C. An NMOS and a PMOS input pair work side by side, and a tail
 switch hands the tail current to whichever pair has headroom. Both pairs are folded and summed at
-two latch nodes, where a diode and cross-coupled load gives about 23 mV of hysteresis at tt. An output
-mirror and a gate make the CMOS output. A 100 Ω centre-tapped poly termination and a cascoded bias
+two latch nodes, where a diode and cross-coupled load gives the hysteresis, about 25 mV at tt and
+17 mV to 35 mV over every process, poly corner, supply and temperature: a bleed on each latch node,
+smallest when cold and at low poly resistance, makes the latch's trip current follow the pairs'
+transconductance. An output mirror and a gate make the CMOS output. A 100 Ω centre-tapped poly termination and a cascoded bias
 mirror with a 2-bit bias code complete the macro. After EN rises, a timer in the bias block
 holds OUT low until the tails have settled.
 
@@ -206,7 +208,10 @@ every device around drain strips that run straight into a metal 1 comb for HA an
 the second row is the first turned by 180°, so XMDA and XMDB, and XMXA and XMXB, share their
 centroids. VSS runs on metal 3 over the middle of the rows. The latch sizes are the numbers at the
 top of the script (`diode` and `cross`, each a finger width, length and finger count); a new size
-goes there and into XMDA, XMDB, XMXA and XMXB in `cells/piadif_core.spice`.
+goes there and into XMDA, XMDB, XMXA and XMXB in `cells/piadif_core.spice`. The latch is at
+L = 0.3 µm, 1.2 µm fingers for the diodes and 1.58 µm for the cross-coupled devices. A finger
+width whose half is off the 5 nm grid (1.575 µm, 2.075 µm) leaves the latch comb unconnected and
+fails LVS, so the script's widths are chosen on a 10 nm grid.
 
 Wide latch fingers matter because the extracted netlist has one instance for each finger, and the
 kit's models scale each instance's VT mismatch by a factor that grows quickly under about 1 µm of
