@@ -34,3 +34,4 @@ were not kept either. The benches in benches/ measure the design as it is now.
    23-delay-wire-loads
    24-enable-falling
    25-hysteresis-spread
+   26-latch-finger-grid

@@ -209,9 +209,9 @@ the second row is the first turned by 180°, so XMDA and XMDB, and XMXA and XMXB
 centroids. VSS runs on metal 3 over the middle of the rows. The latch sizes are the numbers at the
 top of the script (`diode` and `cross`, each a finger width, length and finger count); a new size
 goes there and into XMDA, XMDB, XMXA and XMXB in `cells/piadif_core.spice`. The latch is at
-L = 0.3 µm, 1.2 µm fingers for the diodes and 1.58 µm for the cross-coupled devices. A finger
-width whose half is off the 5 nm grid (1.575 µm, 2.075 µm) leaves the latch comb unconnected and
-fails LVS, so the script's widths are chosen on a 10 nm grid.
+L = 0.3 µm, 1.2 µm fingers for the diodes and 1.58 µm for the cross-coupled devices. Two finger
+widths whose half is off the 5 nm grid, 1.575 µm and 2.075 µm, gave Magic errors and an LVS
+mismatch (failure note 26), so the widths are kept on a 10 nm grid.
 
 Wide latch fingers matter because the extracted netlist has one instance for each finger, and the
 kit's models scale each instance's VT mismatch by a factor that grows quickly under about 1 µm of
