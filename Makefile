@@ -72,7 +72,7 @@ ss-cold: patterns layout
 # Recorded runs outside CI. headroom and noise read devices of the core by name, so they run on
 # the schematic; the others run on what signoff/piadif.toml gives them.
 RECORD_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
-CROSSINGS := sf_cold fs_cold sf_hot fs_hot ss_cold_1v98 ff_hot_1v6 ff_cold_1v6 ss_hot_1v98 ff_cold_1v6_low ss_hot_1v98_high
+CROSSINGS := sf_cold fs_cold sf_hot fs_hot ss_cold_1v98 ff_hot_1v6 ff_cold_1v6 ss_hot_1v98 ff_cold_1v6_low ss_hot_1v98_high ff_hot_1v6_high ss_cold_1v98_low
 
 headroom noise: patterns layout
 	for corner in $(RECORD_CORNERS); do signoff sim $(CONFIG) $@ --corner $$corner --schematic; done
@@ -87,7 +87,7 @@ mismatch: patterns layout
 
 # The trip bench on a common-mode grid of 0.1 V steps, at the five corners and at the two
 # crossings where the first release missed the hysteresis limits
-GRID_CROSSINGS := ff_cold_1v6_low ss_hot_1v98_high
+GRID_CROSSINGS := ff_cold_1v6_low ss_hot_1v98_high ff_hot_1v6_high ss_cold_1v98_low
 
 grid: patterns layout
 	for corner in $(RECORD_CORNERS); do \
