@@ -332,6 +332,48 @@ distortion to 179 ps at ss_cold, and one PMOS finger on the wrong drain fails LV
 12.1 minutes of wall time on 8 cores and ended with SIGNOFF PASS for piadif_core and SIGNOFF OPEN
 for piadif and the crossings, whose open items are the two own rows below.
 
+Delay breakdown
+~~~~~~~~~~~~~~~
+
+The breakdown bench times one ±200 mV edge at CM 0.9 V at each stage: where FN1 and FN2 cross,
+where HA and HB cross, where OX passes VDD/2 and where OUT does, each from the input's zero
+crossing (`signoff sim signoff/piadif.toml breakdown --corner C`, extracted, final cells). OUT is
+the NOR of OX and the hold signal, with no inverter between.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, edge
+     - Fold (ps)
+     - Latch (ps)
+     - OX (ps)
+     - OUT (ps)
+   * - tt, rising
+     - 500
+     - 821
+     - 1179
+     - 1281
+   * - tt, falling
+     - 497
+     - 813
+     - 1172
+     - 1254
+   * - ss_hot, rising
+     - 466
+     - 876
+     - 1306
+     - 1423
+   * - ss_hot, falling
+     - 466
+     - 873
+     - 1274
+     - 1411
+
+A third of the delay passes before the fold nodes cross: the NMOS pair, the fold sources, the
+tracking sources and the NMOS cascodes all load FN1 and FN2, whose difference swings about
+±0.19 V. The latch then takes 0.32 ns to 0.41 ns, the output mirror 0.36 ns to
+0.43 ns and the gate 0.08 ns to 0.12 ns. The aim of 1.30 ns at ss_hot is missed by 0.12 ns.
+
 Crossings
 ~~~~~~~~~
 
