@@ -372,7 +372,7 @@ the NOR of OX and the hold signal, with no inverter between.
 A third of the delay passes before the fold nodes cross: the NMOS pair, the fold sources, the
 tracking sources and the NMOS cascodes all load FN1 and FN2, whose difference swings about
 ±0.19 V. The latch then takes 0.32 ns to 0.41 ns, the output mirror 0.36 ns to
-0.43 ns and the gate 0.08 ns to 0.12 ns. The aim of 1.30 ns at ss_hot is missed by 0.12 ns.
+0.43 ns and the gate 0.08 ns to 0.14 ns. The aim of 1.30 ns at ss_hot is missed by 0.12 ns.
 
 Crossings
 ~~~~~~~~~

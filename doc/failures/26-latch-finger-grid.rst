@@ -12,4 +12,4 @@ centres each finger on its strip, so the generator's contacts and the drain stri
 on the grid. We did not trace it further into the generator.
 
 **Fix.** The latch widths are kept on a 10 nm grid: 1.2 um for the diodes and 1.58 um for the
-cross-coupled devices, a ratio of 1.32 where 1.3125 was asked for.
+cross-coupled devices, a ratio of 1.32.
