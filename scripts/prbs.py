@@ -70,7 +70,10 @@ def main():
     pattern = stream(bits) + trail(bits)
     write_table(folder / "prbs7_400.tbl", waveform(pattern, 2.5e-9))
     write_table(folder / "prbs7_600.tbl", waveform(pattern, 1 / 600e6))
-    write_table(folder / "alternate_400.tbl", waveform([1, 0] * 20, 2.5e-9))
+    # Four bits past the 40 that the pwd bench counts, so the source still holds when its transient
+    # ends at 102.5 ns: a filesource that steps to 0 at its last point stopped a run at 99.998 ns
+    # with "timestep too small"
+    write_table(folder / "alternate_400.tbl", waveform([1, 0] * 22, 2.5e-9))
 
 
 if __name__ == "__main__":
