@@ -2,11 +2,13 @@ Crossings
 =========
 
 The locked corners put slow devices with a low supply and high resistance, and fast devices with
-a high supply and low resistance. The specification's ranges also allow the crossings, so the
-shortest bench of each block ran once at eight of them, outside CI, with the drawn and extracted
-core (`make crossings`, signoff/sweeps/crossings.toml): trip for the core, tails for the fold,
-delay and pwd for the output. The limits are the specification's, and tail_sum is the project's
-own.
+a high supply and low resistance. The specification's ranges also allow the crossings, and the
+poly corner varies apart from the FET corner, so the shortest bench of each block ran once at
+twelve of them, outside CI, with the drawn and extracted core: trip for the core, tails for the
+fold, delay and pwd for the output. These are the benches of `make crossings`, each run as
+``signoff sim signoff/sweeps/crossings.toml BENCH --corner C`` on the final cells. The limits are
+the specification's, and tail_sum is the project's own. The hysteresis is the range over the
+trip bench's common modes, and the pulse-width distortion the worse of the two common-mode ends.
 
 .. list-table::
    :header-rows: 1
@@ -17,61 +19,84 @@ own.
      - PWD (ps)
      - Tail sum
    * - sf, -40 C, 1.6 V, high res and cap
-     - 18.4 to 23.2
-     - 1.258
-     - 27.9
-     - 0.786
+     - 21.7 to 27.5
+     - 1.155
+     - 67.0
+     - 0.879
    * - fs, -40 C, 1.6 V, high res and cap
-     - 16.3 to 20.7
-     - 1.378
-     - 46.4
-     - 0.790
+     - 21.7 to 28.9
+     - 1.269
+     - 38.3
+     - 0.884
    * - sf, 125 C, 1.98 V, low res and cap
-     - 28.2 to 32.7
-     - 1.256
-     - 7.2
-     - 0.911
+     - 21.2 to 25.0
+     - 1.332
+     - 104.1
+     - 0.969
    * - fs, 125 C, 1.98 V, low res and cap
-     - 29.2 to 33.6
-     - 1.368
-     - 8.7
-     - 0.901
+     - 22.5 to 26.6
+     - 1.445
+     - 78.6
+     - 0.967
    * - ss, -40 C, 1.98 V, high res and cap
-     - 20.7 to 28.3
-     - 1.211
-     - 17.1
-     - 0.834
+     - 22.0 to 33.0
+     - 1.221
+     - 60.9
+     - 0.921
    * - ff, 125 C, 1.6 V, low res and cap
-     - 17.4 to 27.6
-     - 1.351
-     - 16.9
-     - 0.907
+     - 15.7 to 23.7
+     - 1.380
+     - 56.8
+     - 0.967
    * - ff, -40 C, 1.6 V, high res and cap
-     - 12.8 to 15.7
-     - 1.241
-     - 51.0
-     - 0.823
+     - 19.1 to 23.1
+     - 1.169
+     - 51.1
+     - 0.911
    * - ss, 125 C, 1.98 V, low res and cap
-     - 35.6 to 36.3
-     - 1.360
-     - 21.8
-     - 0.898
+     - 26.2 to 29.1
+     - 1.415
+     - 66.5
+     - 0.963
+   * - ff, -40 C, 1.6 V, low res and cap
+     - 20.0 to 24.5
+     - 1.173
+     - 37.4
+     - 0.899
+   * - ss, 125 C, 1.98 V, high res and cap
+     - 19.4 to 24.8
+     - 1.444
+     - 107.0
+     - 0.966
+   * - ff, 125 C, 1.6 V, high res and cap
+     - 12.6 to 17.7
+     - 1.400
+     - 92.3
+     - 0.968
+   * - ss, -40 C, 1.98 V, low res and cap
+     - 27.3 to 36.2
+     - 1.208
+     - 36.9
+     - 0.913
 
-Every row of the specification holds at every crossing. The first circuit gave 9.55 mV of
-hysteresis at fs, -40 C, 1.6 V and about 10.5 mV at the two ff crossings at 1.6 V; the resized
-latch gives 16.3 mV, 12.8 mV and 17.4 mV there. The ff, -40 C, 1.6 V crossing is the closest to
-the 10 mV limit, for the same reason as ff_cold among the locked corners: the hysteresis dips at
-the top common mode at ff (see the failure note on the top common mode). The first crossing run on
-the drawn core, with 3.9 um cross-coupled devices and the fold sources at L = 0.25 um, gave 9.80 mV
-there; 3.94 um gave 11.3 mV, and the fold sources at L = 0.35 um 12.8 mV.
+Every row of the specification holds at every crossing, and so does the tail sum. The first
+release gave 9.11 mV of hysteresis at ff, -40 C, 1.6 V with low res and 41.5 mV at ss, 125 C,
+1.98 V with high res; the latch current that follows the transconductance (failure note on the
+hysteresis spread) gives 20.0 mV and 24.8 mV there. The bleed that does it takes its current
+from a VGS over a poly resistor, so the least hysteresis has moved to the hot fast crossings with
+high poly resistance and the largest to the cold slow ones with low: 12.6 mV at ff, 125 C, 1.6 V,
+high res, and 36.3 mV at ss, -40 C, 1.98 V, low res, on a grid of 0.1 V steps (`make grid`; the trip bench gives 12.6 mV and 36.2 mV). Both
+are inside the specification, but the first misses the aim of 17 mV that leaves room for the
+hysteresis floor under mismatch; that floor is judged at the locked corners only, where the least
+nominal hysteresis is 17.2 mV (ff_hot). The tail sum, which missed at sf and fs at -40 C on the
+first release (0.786 and 0.790), now holds there with the longer tails and the wider PMOS pair.
 
-The tail sum misses at the two cold crossings with a slow NMOS or PMOS, 0.786 and 0.790, where
-the dead band between the two tails is widest, as it does at ss_cold. That row is pending.
+The pulse-width distortion at ff, -40 C, 1.6 V with low res first gave no value: the transient
+stopped at 99.998 ns with "timestep too small", where the 1010 pattern file ended and its source
+stepped to 0. The pattern now runs four bits past the forty that the bench counts, and the run
+gave 37.4 ps.
 
-signoff/crossings.toml keeps the cases for CI: hysteresis_min at fs, -40 C, 1.6 V and at both
-ff crossings at 1.6 V, and tail_sum at sf and fs at -40 C, all with the drawn core. The figures
-above come from one run of `make crossings` on the cells before the output hold was added to
-piadif_bias. The hold acts only in the first 100 ns to 130 ns after EN rises, so it does not move
-these figures, and the CI run of the released cells gave the same hysteresis and tail sum at the
-five crossing cases there. The enable bench with the hold ran at sf and fs at -40 C and at both
-ff crossings at 1.6 V (Enable).
+signoff/crossings.toml keeps the cases for CI: hysteresis_min at fs, -40 C, 1.6 V, at the ff
+crossings at 1.6 V and at ff, 125 C, 1.6 V with high res; hysteresis_max at ss, 125 C, 1.98 V
+with high res and at ss, -40 C, 1.98 V with low res; tail_sum at sf and fs at -40 C; and the
+enable rows at ss, -40 C, 1.98 V with high res (Enable).
