@@ -114,7 +114,7 @@ transconductance is high, so the latch keeps more of its current there. The blee
 VBP and closes no loop.
 
 The trip bench on a grid of 0.1 V steps from 0.1 V to VDD - 0.1 V (`make grid`, drawn core, no
-mismatch) gives:
+mismatch, final cells) gives:
 
 .. list-table::
    :header-rows: 1
@@ -143,14 +143,27 @@ mismatch) gives:
    * - ss, 125 C, 1.98 V, high res and cap
      - 19.4 at 1.2 V
      - 24.7 at 1.7 V
+   * - ff, 125 C, 1.6 V, high res and cap
+     - 12.6 at 1.5 V
+     - 17.7 at 0.1 V
+   * - ss, -40 C, 1.98 V, low res and cap
+     - 27.4 at 1.0 V
+     - 36.3 at 1.3 V
 
-On the first release the same grid gave 9.11 mV and 41.5 mV at the two crossings. Over all seven
-the hysteresis now lies between 17.2 mV and 35.1 mV, inside the aim of 17 mV to 36 mV that lets
-the floor of 5 mV hold under mismatch. The largest value is in the hand-over at ss_cold, where the
-two tails share little current and the transconductance dips. The trip bench's own common modes
+On the first release the same grid gave 9.11 mV and 41.5 mV at the two crossings of the first
+release, which now give 20.0 mV to 24.7 mV. At the five locked corners the hysteresis lies
+between 17.2 mV and 35.1 mV, inside the aim of 17 mV to 36 mV that lets the floor of 5 mV hold
+under mismatch; the largest is in the hand-over at ss_cold, where the two tails share little
+current and the transconductance dips. The bleed takes its current from a VGS over a poly
+resistor, so the poly corner now moves the hysteresis the other way from before: the least is at
+ff, 125 C, 1.6 V with high res (12.6 mV) and the largest at ss, -40 C, 1.98 V with low res
+(36.3 mV). Both lie inside the specification's 10 mV to 40 mV and are rows of
+signoff/crossings.toml, but the first misses the aim by 4.4 mV. The bleed over-corrects
+temperature and the poly corner by about the same amount; a weaker bleed with a stronger
+cross-coupled pair would centre them, and was not tried in this release. The trip bench's own common modes
 (0.1, 0.6, 0.7, 0.8, 0.9, 1.0, 1.2 and 1.4 V, VDD - 0.3 V and VDD - 0.1 V) take in every extreme of
-this grid or a point within 1.2 mV of it. A scratch run of the same grid at sf and fs, both
-temperatures and both supply ends, reported in Design review, gave 21.4 mV to 31.9 mV.
+this grid or a point within 1.2 mV of it. The crossing run (Crossings) gives 21.2 mV to 28.9 mV at sf and
+fs at both ends of temperature and supply.
 
 Results over 30 samples
 -----------------------
