@@ -150,8 +150,8 @@ mismatch, final cells) gives:
      - 27.4 at 1.0 V
      - 36.3 at 1.3 V
 
-On the first release the same grid gave 9.11 mV and 41.5 mV at the two crossings of the first
-release, which now give 20.0 mV to 24.7 mV. At the five locked corners the hysteresis lies
+On the first release the same grid gave 9.11 mV at ff, -40 C, 1.6 V with low res and 41.5 mV at
+ss, 125 C, 1.98 V with high res; those two now give 20.0 mV and 24.7 mV. At the five locked corners the hysteresis lies
 between 17.2 mV and 35.1 mV, inside the aim of 17 mV to 36 mV that lets the floor of 5 mV hold
 under mismatch; the largest is in the hand-over at ss_cold, where the two tails share little
 current and the transconductance dips. The bleed takes its current from a VGS over a poly
