@@ -19,19 +19,19 @@ EN is low, so the pin never floats, but that current comes from the reference an
    * - Enable time (ns)
      - enable_time
      - 200
-     - 113.2
-     - 130.3
-     - 95.5
-     - 125.8
-     - 105.8
+     - 95.2
+     - 111.8
+     - 87.4
+     - 110.4
+     - 95.4
    * - Disabled VDD current (uA)
      - disabled_current
      - 1
-     - 0.040
-     - 0.035
-     - 0.044
-     - 0.035
-     - 0.082
+     - 0.041
+     - 0.038
+     - 0.054
+     - 0.037
+     - 0.326
    * - Bits read high while EN is low
      - disabled_output
      - 0
@@ -51,28 +51,31 @@ EN is low, so the pin never floats, but that current comes from the reference an
    * - EN falling to OUT low (ns)
      - none
      -
-     - 1.66
-     - 2.59
-     - 2.36
-     - 1.26
-     - 1.41
+     - 2.03
+     - 3.17
+     - 2.92
+     - 1.51
+     - 1.68
    * - EN falling to VDD current under 1 uA (ns)
      - none
      -
-     - 81.8
-     - 97.5
-     - 89.7
-     - 67.7
-     - 76.7
+     - 87.7
+     - 105.6
+     - 97.8
+     - 71.6
+     - 97.6
 
 Each figure is the worst of CM 0.1 V, 0.9 V and VDD - 0.1 V. They come from
-`signoff sim signoff/piadif.toml enable --corner C` (or `make enable CORNER=C`) at each corner,
-with the drawn and extracted core and the other blocks on their schematics. The four rows are
-the project's own. The 1 uA limit is the architecture's disabled-current budget, and 200 ns is
-the enable time we promise in the datasheet, about 50% above the worst corner. Since it reads
-every node for the rails (below), the bench takes 116 s to 160 s of CPU time a corner (147 s at
-tt), with a second simulation running beside it. That was measured before EN was driven by a
-standard cell, and before the rails check it took 65 s to 84 s.
+`signoff sim signoff/piadif.toml enable --corner C` (or `make enable CORNER=C`) at each corner on
+the final cells, with the drawn and extracted core and the other blocks on their schematics. The
+four rows are the project's own. The 1 uA limit is the architecture's disabled-current budget,
+and 200 ns is the enable time we promise in the datasheet. At ss, -40 C, 1.98 V with high res the
+enable time is 112.6 ns and the disabled current 0.040 uA (`signoff sim signoff/crossings.toml
+enable --corner ss_cold_1v98_high`).
+
+The PMOS tail's diode has code legs of its own from IREF (piadif_bias), at twice the master
+line's units, so its 5 pF gate comes down with 80 uA at code 2. With the tail on the master line
+instead, VBP settled 70 ns after EN at ss_cold and the enable time reached 186 ns.
 
 Enabling
 --------
