@@ -180,121 +180,119 @@ decks with known excursions, a missing node, an odd pair list and a short transi
    * - Above VDD (mV)
      - over_vdd
      - 300
-     - 92.4
-     - 136.6
-     - 94.0
-     - 83.7
-     - 85.2
-     - 108.3
+     - 58.6
+     - 113.1
+     - 57.1
+     - 48.5
+     - 76.4
+     - 118.3
    * - Below VSS (mV)
      - under_vss
      - 300
-     - 104.3
-     - 206.1
-     - 92.6
-     - 94.3
-     - 90.2
-     - 152.2
+     - 224.0
+     - 176.1
+     - 240.4
+     - 134.9
+     - 227.0
+     - 98.3
    * - Across a device (V)
      - device_stress
      - 1.98
-     - 1.904
-     - 1.806
-     - 1.694
-     - 2.085
-     - 2.087
-     - 2.132
+     - 2.024
+     - 1.776
+     - 1.840
+     - 2.115
+     - 2.207
+     - 2.103
    * - VREF peak, EN rising (V)
      - none
      -
-     - 1.876
-     - 1.664
-     - 1.683
-     - 2.044
-     - 2.065
-     - 2.046
+     - 1.811
+     - 1.617
+     - 1.607
+     - 1.983
+     - 1.992
+     - 2.001
    * - Above VDD, EN rising (mV)
      - none
      -
-     - 92.4
-     - 136.6
-     - 94.0
-     - 83.7
-     - 85.2
-     - 108.3
+     - 58.6
+     - 58.2
+     - 57.1
+     - 48.5
+     - 76.4
+     - 42.9
    * - Below VSS, EN rising (mV)
      - none
      -
-     - 81.7
-     - 71.8
-     - 69.0
-     - 94.3
-     - 90.2
-     - 80.2
+     - 224.0
+     - 176.1
+     - 240.4
+     - 134.9
+     - 227.0
+     - 98.3
    * - Across a device, EN rising (V)
      - none
      -
-     - 1.896
-     - 1.737
-     - 1.694
-     - 2.085
-     - 2.087
-     - 2.088
+     - 2.024
+     - 1.776
+     - 1.840
+     - 2.115
+     - 2.207
+     - 2.103
    * - Above VDD, EN falling (mV)
      - none
      -
-     - 42.2
-     - 115.9
-     - 37.6
-     - 42.3
-     - 32.5
-     - 49.3
+     - 39.5
+     - 113.1
+     - 33.9
+     - 38.5
+     - 28.4
+     - 118.3
    * - Below VSS, EN falling (mV)
      - none
      -
-     - 104.3
-     - 206.1
-     - 92.6
-     - 84.6
-     - 58.5
-     - 152.2
+     - 51.3
+     - 44.6
+     - 46.1
+     - 54.6
+     - 49.6
+     - 54.2
    * - Across a device, EN falling (V)
      - none
      -
-     - 1.904
-     - 1.806
-     - 1.693
-     - 2.065
-     - 2.037
-     - 2.132
+     - 1.850
+     - 1.713
+     - 1.645
+     - 2.032
+     - 2.030
+     - 2.098
 
 The last column is the crossing at ss, -40 C, 1.98 V with high res and cap, from
 `signoff sim signoff/crossings.toml enable --corner ss_cold_1v98_high`, where the three rows and
-the enable time and false ones are held too (130.6 ns, no false ones). The other columns come from
-`signoff sim signoff/piadif.toml enable --corner C`. All are on the drawn and extracted core,
-with the other blocks on their schematics, and with EN driven by the buffer. The rows per edge
-are read from the lines that the bench prints for each common mode. Before XMCV the same bench
-gave a VREF peak of 2.941 V at the crossing and 2.645 V at ff_hot, 961 mV and 665 mV above VDD
-(Design failures, note 21).
+the enable time and false ones are held too. The other columns come from `signoff sim
+signoff/piadif.toml enable --corner C`. All are on the final cells, with the drawn and extracted
+core, the other blocks on their schematics, and EN driven by the buffer. The rows per edge are
+read from the lines that the bench prints for each common mode. Before XMCV the same bench gave a
+VREF peak of 2.941 V at the crossing and 2.645 V at ff_hot, 961 mV and 665 mV above VDD (Design
+failures, note 21).
 
-Every node now stays within 206 mV of the rails on both edges, so over_vdd and under_vss are met
-at every corner and at the crossing, and device_stress is met at the 1.6 V and 1.8 V corners.
-At 1.98 V the supply leaves no room at all, and device_stress misses there by 0.11 V to 0.15 V.
-What is left is coupling through gate overlaps on fast edges, with no node left floating:
+Every node stays within 240 mV of the rails on both edges, so over_vdd and under_vss are met at
+every corner and at the crossing. device_stress is met at ss_cold and ss_hot and missed at tt,
+ff_cold, ff_hot and the crossing, by up to 0.23 V:
 
-* On EN rising, the clamps' own gate edges kick the nodes that they release. XN goes up to 94 mV
-  under VSS, and VBN under VSS and VCP over VDD leave 2.087 V between them at ff_hot.
-* OUT overshoots VDD on its falling edges in normal operation through XMGP1's gate overlap, now
-  that X1's PMOS sits next to OUT: 84 mV at ff_cold and 108 mV at the crossing. With the old
-  order of the NOR it was 35 mV at ff_cold and CM 1.88 V, in a copy of the bench run by hand
-  and not kept.
-* On EN falling, HOLD pulls OUT down within about 0.1 ns, and OUT's edge pulls X1 under VSS
-  through the same overlap before X1 rises: 85 mV at ff_cold and 152 mV at the crossing, which
-  sets the crossing's 2.132 V.
+* On EN rising, the PMOS tail's gate falls from VDD before the tail conducts, and its 640/1 gate
+  overlap pulls SP, which floats near VSS at CM 0.1 V while the macro is disabled, 135 mV to
+  240 mV under VSS. VDD to SP then passes 1.98 V at the 1.8 V and 1.98 V corners (2.207 V at
+  ff_hot). The tail at L = 1 um and twice its first width is what the tail sum needs.
+* At 1.98 V the released clamps kick VBN under VSS against VCP over VDD (2.10 V at the crossing).
+* On EN falling, SP is lifted 118 mV above VDD at the crossing, and OUT's and ENB's edges pull
+  FP1, FP2 and OX up to 55 mV under VSS (2.03 V to 2.10 V at the 1.98 V corners).
 
-The switch reference still peaks at 2.04 V to 2.07 V at the 1.98 V corners. These are in
-signoff/pending. The largest excursion of all, X1 at 206 mV under VSS on EN falling at ss_cold,
-puts only 1.81 V across XMI1P there.
+The switch reference peaks at 1.98 V to 2.00 V at the 1.98 V corners, within 20 mV of VDD. The
+device_stress rows stand in signoff/pending with these causes. The "Before the hold" section
+below was measured on the first hold timer and the cells of the first release, and was not run
+again.
 
 Before the hold
 ---------------
