@@ -80,8 +80,9 @@ instead, VBP settled 70 ns after EN at ss_cold and the enable time reached 186 n
 Enabling
 --------
 
-When EN rises, the master PMOS line VBP falls first, in 15 ns to 20 ns, because the code legs must
-discharge about 250 um2 of PMOS gate. The NMOS lines and the fold source and sink lines settle
+When EN rises, the master PMOS line VBP falls first, because the code legs must discharge about
+250 um2 of PMOS gate, and the PMOS tail's own line VBT with it, from legs of twice the master's
+current into the tail's 5 pF of gate. The NMOS lines and the fold source and sink lines settle
 within about 50 ns. The slowest node is the tail switch's reference VREF. While EN is low it is
 clamped to VDD and SP sits near VSS. The PMOS tail then charges SP, and the gate of the 400 um
 switch, whose body is on SP too, carries VREF up with it. The start clamp XMCV in piadif_fold,
@@ -91,8 +92,8 @@ tail starves, HA and HB both sit near 0 V, and the output mirror's standing curr
 high whatever the input. Without a hold, OUT read 8 to 18 zeros as ones in the first 50 ns to
 95 ns (see below, measured before XMCV, when VREF rose about 0.5 V to 1 V above VDD and took
 longer to come back). The node levels and times in this paragraph come from transients on the
-extracted core at tt (CM 1.7 V) and ss_cold (CM 0.9 V), made with a deck that was not kept, and
-the counts of false ones from the enable bench.
+extracted core at tt (CM 1.7 V) and ss_cold (CM 0.9 V) on the cells before the tail's own line,
+made with a deck that was not kept, and the counts of false ones from the enable bench.
 
 To avoid that, piadif_bias holds OUT low until the tails have settled:
 
@@ -111,11 +112,11 @@ To avoid that, piadif_bias holds OUT low until the tails have settled:
      - two inverters from T to HOLD
 
 HOLD drives the disable input of piadif_out in place of ENB, so it holds both OX and OUT low. It
-falls when T passes the first inverter's threshold, 96 ns to 131 ns after EN, and OUT is right
-from its first bit. Because XMTS is the same device as XMRS on the same line, the hold tracks the
+falls when T passes the first inverter's threshold, and OUT is right from its first bit (enable
+time 87 ns to 112 ns on the final cells). Because XMTS is the same device as XMRS on the same line, the hold tracks the
 recovery of VREF over process, temperature and bias code. Both nodes sit at a rail once the
 macro has settled, enabled or not, so the hold draws no static current. When EN falls, XMTC
-charges T back, HOLD rises, and OUT is low 1.26 ns to 2.59 ns after the edge at the input of the
+charges T back, HOLD rises, and OUT is low 1.5 ns to 3.2 ns after the edge at the input of the
 buffer that drives EN in the bench.
 
 Disabling
@@ -129,8 +130,8 @@ switch therefore stay on until the sources and the tail are off, and FN and SP d
 rather than being charged above VDD. FP1 and FP2 are clamped to VSS, and so are the small
 internal nodes NPF, XN and ZN of the bias lines (ZP and ZT to VDD). In each code leg the enable
 switch sits next to VBP and the code switch under it, so that no node of a leg whose code bit is
-low floats near VSS. In the output NOR, HOLD's PMOS sits on the VDD side, so NG follows OUT down
-before X1 rises and never floats at VDD. Design failures, note 24, has the excursions that each
+low floats near VSS. In the output NOR, HOLD's PMOS sits on the VDD side, so NG never floats
+at VDD. Design failures, note 24, has the excursions that each
 of these removed.
 
 Enable testbench
