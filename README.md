@@ -104,7 +104,8 @@ its results in `doc/`:
 | Target | What it runs | Record |
 |---|---|---|
 | `make mismatch` | the trip bench with 300 samples at tt, ss_hot and ff_cold | Matching and hysteresis; datasheet |
-| `make crossings` | trip, delay, pwd and tails at the eight crossings (signoff/sweeps/crossings.toml) | Crossings |
+| `make crossings` | trip, delay, pwd and tails at the twelve crossings (signoff/sweeps/crossings.toml) | Crossings |
+| `make grid` | the trip bench on a 0.1 V grid at the five corners and at four crossings | Matching and hysteresis |
 | `make headroom` | the saturation margin of every device at the five corners, schematic | Headroom |
 | `make noise` | the input-referred noise of the opened front end at the five corners, schematic | Matching and hysteresis |
 | `make ss-cold` | spread and prbs at ss_cold | Design review |
@@ -140,27 +141,32 @@ early and a known enable time.
 | pwd | 1010 at the two common-mode ends | 26 s |
 | delay | single ±200 mV edges at CM 0.9 V | 3.4 s |
 | spread | single edges over the grid at 1.6, 1.8 and 1.98 V | 29 s |
-| trip | slow ramps up and down at six common modes, one sample | 8.5 s a sample |
+| trip | slow ramps up and down at ten common modes, one sample | 18 s a sample (52 s at ff_cold) |
 | tails | DC sweep of the two pairs' currents over common mode | 20 s |
 | headroom | VDS − VDSAT of every saturated device over the grid, ±100 mV, schematic only | 9.6 s |
 | noise | input-referred noise of the front end with the latch opened, schematic only | 2.3 s |
 | waveform | PRBS-7 at CM 0.9 V, written to waveform.txt for the plot | 32 s |
 | model | command bench: 18 edges and the trip bench, the fit, and the model in Icarus | 18 s |
+| breakdown | single ±200 mV edges at CM 0.9 V, timed at the fold, the latch, OX and OUT | not measured |
+| trip_grid | the trip bench on a common-mode grid of 0.1 V steps, no row | about 40 s |
 | enable | EN rises under PRBS-7 and falls under a held one, at three common modes, every node against the rails | 147 s |
 | codes | delay, PRBS-7 errors and supply current at each bias code, at the two common-mode ends | 206 s |
 
 The CPU times of the first eight rows were measured on the first circuit's schematic, as the user
 time of `signoff sim ... --corner tt` for each bench with several benches running side by side on
-the project's 8-core machine, and include about 2 s of signoff's own work a run. They were not
-measured again on the drawn core. The headroom and noise rows were measured on the final cells,
-with no other bench running, the waveform row on the drawn core with other benches running, and
-the enable and codes rows on the drawn core with one other simulation running beside them, and
-the model row on the drawn core with no other bench running (the user time of its two ngspice
-runs side by side). The
-trip bench runs 30 mismatch samples at each of five corners in sign-off, and
-each planted fault reruns its row at every corner. The whole CI run in a fresh clone, with the
-tests, the model's testbench, the layout and the three configurations with their faults, took
-12.1 minutes of wall time on the 8 cores; its CPU time was not measured.
+the project's 8-core machine, and include about 2 s of signoff's own work a run, except the trip
+row, which was measured on the final cells with the drawn core (nine common modes, before CM
+0.7 V was added, with other runs beside it). The drawn core and the larger fold make the
+transients slower than those figures: on the final cells `fast` took 103 s at tt and 113 s at
+ff_cold, and each prbs run in CI was still running after 17 CPU-minutes, so prbs may run for an
+hour in signoff/piadif.toml. The trip bench takes three times as long at ff, -40 C as at tt, on
+the first release as now, because ngspice needs 10 to 14 iterations a time point there against 6
+at tt. The headroom and noise rows were measured on the first release's final cells, with no
+other bench running, the waveform row on the drawn core with other benches running, and the
+enable and codes rows on the drawn core with one other simulation running beside them, and the
+model row on the drawn core with no other bench running (the user time of its two ngspice runs
+side by side). The trip bench runs 30 mismatch samples at each of five corners in sign-off, and
+each planted fault reruns its row at every corner. CI_TIME_SENTENCE
 
 The headroom and noise benches read devices of the core by name, which the extracted netlist
 renumbers, so they run with `--schematic` and no row holds them; sign-off lists them as not run.
