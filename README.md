@@ -36,47 +36,56 @@ real-number model with the transistors at ±100 mV.
 |---|---|---|---|---|---|---|---|
 | Bit errors, PRBS-7 at 400 Mb/s, CM 0.1 V to VDD − 0.1 V (bits) | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | Bit errors from EN rising, PRBS-7, CM 0.9 V (bits) | 0 | 0 |  |  |  |  | met |
-| Propagation delay, ±200 mV, CM 0.9 V (ns) | ≤ 1.5 | 1.260 | 1.382 | 1.410 | 1.124 | 1.281 | met |
-| Delay spread over CM and supply (ps) | ≤ 350 | 163 | 260 | 169 | 203 | 204 | met |
-| Pulse-width distortion, 1010, worse CM end (ps) | ≤ 150 | 13 | 40 | 39 | 50 | 23 | met |
-| Hysteresis over the trip common modes (mV) | 10 to 40 | 22.6 to 25.1 | 20.7 to 33.3 | 32.3 to 37.4 | 14.7 to 17.6 | 20.9 to 30.3 | met |
-| Worst trip point, largest of 30 samples (mV) | ≤ 45 | 26.5 | 35.2 | 35.0 | 20.7 | 28.6 | met |
-| Supply current, PRBS-7, worst CM (mA) | ≤ 1.4 | 1.072 |  |  |  |  | met |
-| Model delay against the transistors, ±100 mV (%) | ≤ 15 | 1.34 |  |  |  |  | met |
+| Propagation delay, ±200 mV, CM 0.9 V (ns) | ≤ 1.5 | 1.281 | 1.251 | 1.423 | 1.147 | 1.382 | met |
+| Delay spread over CM and supply (ps) | ≤ 350 | 209 | 184 | 214 | 204 | 267 | met |
+| Pulse-width distortion, 1010, worse CM end (ps) | ≤ 150 | 52 | 52 | 62 | 62 | 126 | met |
+| Hysteresis over the trip common modes (mV) | 10 to 40 | 22.2 to 26.6 | 23.8 to 35.1 | 20.1 to 23.9 | 23.0 to 27.4 | 17.0 to 23.4 | met |
+| Worst trip point, largest of 30 samples (mV) | ≤ 45 | 26.6 | 31.4 | 26.5 | 25.8 | 27.8 | met |
+| Supply current, PRBS-7, worst CM (mA) | ≤ 1.4 | 1.217 |  |  |  |  | met |
+| Model delay against the transistors, ±100 mV (%) | ≤ 15 | 1.31 |  |  |  |  | met |
 | Bit errors at 600 Mb/s, CM ends (stretch, bits) | 0 | 0 |  |  |  |  | met |
-| Core hysteresis, piadif_core alone (mV) | ≥ 10 | 22.5 | 20.7 | 32.2 | 14.7 | 21.0 | met |
-| Least hysteresis of any of 30 samples (mV, own row) | ≥ 5 | 11.6 | 8.9 | 21.8 | 3.8 | 10.6 | missed at ff_cold |
-| Tail sum, least over largest over CM (own row) | ≥ 0.8 | 0.871 | 0.692 | 0.883 | 0.865 | 0.910 | missed at ss_cold |
-| Enable time (ns, own row) | ≤ 200 | 113.7 | 131.2 | 96.2 | 126.2 | 106.2 | met |
-| Disabled VDD current (µA, own row) | ≤ 1 | 0.034 | 0.015 | 0.034 | 0.034 | 0.072 | met |
+| Core hysteresis, piadif_core alone (mV) | ≥ 10 | 22.2 | 23.9 | 20.0 | 22.9 | 17.2 | met |
+| Least hysteresis of any of 30 samples (mV, own row) | ≥ 5 | 11.5 | 12.3 | 9.1 | 12.4 | 6.8 | met |
+| Tail sum, least over largest over CM (own row) | ≥ 0.8 | 0.945 | 0.822 | 0.945 | 0.951 | 0.968 | met |
+| Enable time (ns, own row) | ≤ 200 | 95.2 | 111.8 | 87.4 | 110.4 | 95.4 | met |
+| Disabled VDD current (µA, own row) | ≤ 1 | 0.041 | 0.038 | 0.054 | 0.037 | 0.326 | met |
 | Bits read high with EN low, zeros read as ones after EN rises (own rows) | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | met |
+| Largest excursion above VDD, below VSS on EN edges (mV, own rows) | ≤ 300 | 59, 224 | 113, 176 | 57, 240 | 48, 135 | 76, 227 | met |
+| Largest voltage across a device on EN edges (V, own row) | ≤ 1.98 | 2.024 | 1.776 | 1.840 | 2.115 | 2.207 | missed at tt, ff_cold, ff_hot |
 
 The planted faults are all caught in the same run: the tracking sources at 1:1 take hysteresis_min
-to 0 mV (no trip point at the top common mode), the missing standing current takes the
-pulse-width distortion to 179 ps at ss_cold, and the PMOS finger on the wrong drain fails LVS.
-The core alone is 31.7 µm by 97.6 µm (3096 µm²), clean in DRC, and matches its schematic. In
-signoff/crossings.toml the hysteresis holds at the three crossings where the first circuit came
-close to 10 mV or missed it (least 12.8 mV, at ff, −40 °C, 1.6 V), and the tail sum misses at
-sf and fs at −40 °C (0.786 and 0.790). The run took 12.1 minutes of wall time, and its verdicts
-are SIGNOFF PASS for piadif_core and SIGNOFF OPEN for piadif and the crossings.
+to 0 mV at every corner, the missing standing current takes the pulse-width distortion to 220 ps
+at ss_hot, and the PMOS finger on the wrong drain fails LVS. The core alone is clean in DRC,
+matches its schematic and covers 3017 µm². In signoff/crossings.toml the hysteresis holds at every
+crossing kept there (least 15.7 mV, at ff, 125 °C, 1.6 V, low res; largest 24.8 mV at ss, 125 °C,
+1.98 V, high res), the tail sum at sf and fs at −40 °C (0.879 and 0.884), and the enable rows at
+ss, −40 °C, 1.98 V, high res (112.6 ns, no false ones), where device_stress misses at 2.103 V.
+The verdicts are SIGNOFF PASS for piadif_core and SIGNOFF OPEN for piadif and the crossings.
+The whole run of `.ci/run` in a fresh clone, with an empty HOME, took 76.6 minutes of wall time
+and 327 minutes of CPU time (user and system) on the 8 cores, with other simulations of this
+release running beside it for most of that time; the aim of 30 minutes is missed, mostly by the
+prbs bench, which takes over 20 CPU-minutes a corner with the drawn core.
 
-Every row of the specification is met at every corner. In that run two of the project's own rows
-were open, and stood in `signoff/pending`, which CI prints. The tail sum, the check of the dead band
-between the two tails at ss, −40 °C and 1.6 V, misses there and at the two cold crossings; a
-third attempt met it. The cells now carry that attempt, with the PMOS tail's diode at eight
-units so that it settles within the output hold, and the tail sum is met at every corner and at
-both cold crossings (least 0.822 at ss_cold, drawn core). With estimated wire loads on the nets
-inside the output block and the fold, the delay is 1.320 ns at tt and 1.479 ns at ss_hot, the
-worst corner (delay bench, drawn core). The table above comes from the CI run on the cells
-before these changes and has not been rerun. The hysteresis floor misses at ff_cold, where
-one of the 30 locked samples keeps 3.8 mV: in 300 samples there, outside CI, 12 parts (4 %) keep
-less than 5 mV at some common mode. The worst trip point stays under 45 mV in all 900 samples of
-`make mismatch` at tt, ss_hot and ff_cold (largest 40.8 mV). The datasheet's Open items and the
-failure notes on the dead band and on the hysteresis floor have the attempts.
+Every row of the specification is met at every locked corner. Of the project's own rows, only
+device_stress is open, at the 1.8 V and 1.98 V corners and at the 1.98 V crossing. On EN rising,
+the gate of the PMOS tail falls from VDD before the tail conducts, and its overlap pulls SP, which
+floats near VSS at CM 0.1 V while the macro is disabled, up to 240 mV under VSS; at 1.98 V, gate
+overlaps on the enable edges add up to 0.13 V more elsewhere. Every node stays within 240 mV of
+the rails. The headroom aim of 50 mV for every saturated device is missed at ss_cold by both tails
+and the tracking sources, in the dead band between the pairs. Both stand in `signoff/pending`,
+which CI prints, with their attempts.
 
-The macro has no feedback amplifier and no self-biased block. IREF feeds the bias, and the replica
-stacks that set the cascode levels and the switch reference are open loop, so no stability or
-start-up row applies.
+The hysteresis now lies between 17.0 mV and 35.1 mV at the five corners, and between 12.6 mV and
+36.3 mV over the crossings of process, poly corner, supply and temperature on a grid of 0.1 V
+steps (`make grid`, Matching and hysteresis); the first release gave 9.1 mV to 41.5 mV there. The
+aim of 17 mV to 36 mV is met at the locked corners and missed at ff, 125 °C, 1.6 V with high res
+(12.6 mV). In 300 samples at ss_hot (`make mismatch`, outside CI) the worst trip point stays
+under 38.1 mV and every part keeps at least 8.1 mV of hysteresis. The delay breakdown and the
+remaining margins are in the datasheet.
+
+The macro has no feedback amplifier and no self-biased block. IREF feeds the bias, the replica
+stacks that set the cascode levels and the switch reference are open loop, and the bleed line is a
+set current into a diode and a resistor in parallel, so no stability or start-up row applies.
 
 ## Datasheet
 
@@ -166,7 +175,7 @@ other bench running, the waveform row on the drawn core with other benches runni
 enable and codes rows on the drawn core with one other simulation running beside them, and the
 model row on the drawn core with no other bench running (the user time of its two ngspice runs
 side by side). The trip bench runs 30 mismatch samples at each of five corners in sign-off, and
-each planted fault reruns its row at every corner. CI_TIME_SENTENCE
+each planted fault reruns its row at every corner.
 
 The headroom and noise benches read devices of the core by name, which the extracted netlist
 renumbers, so they run with `--schematic` and no row holds them; sign-off lists them as not run.
