@@ -260,8 +260,11 @@ failure met, with its cause and fix.
 ## Status
 
 Every block works at every locked corner with the core drawn and extracted, and the real-number
-model follows the transistors to within 1.4 % at tt. Three faults are planted: the tracking fold
-sources mirrored 1:1 instead of 4:1 (hysteresis_min), the output mirror's standing current left
-out (pwd), both patches of schematic blocks, and one finger of the PMOS pair on the other drain in
-the layout script (lvs). Open: the project's own row hysteresis_floor, the layout
-of the four blocks other than the core, and failsafe detection of an open input.
+model follows the transistors to within 1.4 % at tt (2.2 % at ss_hot). Three faults are planted:
+the tracking fold sources mirrored 1:1 instead of 4:1 (hysteresis_min), the output mirror's
+standing current left out (pwd), both patches of schematic blocks, and one finger of the PMOS pair
+on the other drain in the layout script (lvs). Open: the project's own row device_stress at the
+1.8 V and 1.98 V corners, the headroom of the tails at ss_cold, the layout of the four blocks
+other than the core, and failsafe detection of an open input. The supply current at tt is
+1.217 mA, which leaves 0.18 mA under the 1.4 mA limit for the failsafe detector's budget of
+0.2 mA.
