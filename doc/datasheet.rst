@@ -704,7 +704,7 @@ in Icarus (model/piadif_edges_tb.sv) with the same ramp at ±100 mV, an amplitud
 never used, and prints the largest difference from the transistors at the three common modes and
 both edges as delay_error_pct. The row model_delay holds it to 15 % at tt.
 
-At tt, in the CI run, the model is within 1.34 % of the transistors (extracted core):
+At tt, in the CI run, the model is within 1.31 % of the transistors (extracted core):
 
 .. list-table::
    :header-rows: 1
@@ -795,7 +795,7 @@ Layout
 ------
 
 Only the input core, piadif_core, is drawn: both input pairs, the NMOS pair's source resistors
-and the four latch devices, 31.7 µm by 97.6 µm (3096 µm²). It is drawn by one Magic script,
+and the four latch devices, 31.7 µm by 95.1 µm (3017 µm²). It is drawn by one Magic script,
 layout/piadif_core.tcl, from the kit's device generators (`make layout`). Both pairs are
 interdigitated in common centroid with dummies at the row ends, the PMOS pair sits in its own
 n-well tied to SP, and the NMOS pair in an isolated p-well over deep n-well tied to SN. It is clean

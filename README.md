@@ -201,7 +201,7 @@ to use the model.
 ## Drawn core
 
 The input core is drawn by `layout/piadif_core.tcl` from the kit's Magic device generators, and
-`make layout` writes `build/gds/piadif_core.gds`. The cell is 31.7 µm by 97.6 µm. From the bottom
+`make layout` writes `build/gds/piadif_core.gds`. The cell is 31.7 µm by 95.1 µm. From the bottom
 up it holds the latch on the substrate, the NMOS pair and its source resistors in a p-well over
 deep n-well, and the PMOS pair in its own n-well.
 
@@ -232,7 +232,8 @@ Wide latch fingers matter because the extracted netlist has one instance for eac
 kit's models scale each instance's VT mismatch by a factor that grows quickly under about 1 µm of
 width. The first latch, in 0.7 µm fingers, had twice its schematic mismatch when drawn.
 
-The core passes DRC and LVS. Magic gives 550 fF of wiring capacitance, most of it on these nets
+The core passes DRC and LVS. On the first release, whose PMOS pair was half as wide, Magic gave 550 fF
+of wiring capacitance, most of it on these nets
 (fF):
 
 | Net | Total | Largest parts |
