@@ -715,33 +715,33 @@ At tt, in the CI run, the model is within 1.31 % of the transistors (extracted c
      - Model (ns)
    * - 0.1 V
      - rising
-     - 1.4789
-     - 1.4893
+     - 1.5185
+     - 1.5163
    * - 0.1 V
      - falling
-     - 1.4589
-     - 1.4635
+     - 1.4673
+     - 1.4690
    * - 0.9 V
      - rising
-     - 1.4826
-     - 1.5025
+     - 1.4933
+     - 1.4980
    * - 0.9 V
      - falling
-     - 1.4733
-     - 1.4870
+     - 1.4429
+     - 1.4504
    * - 1.7 V
      - rising
-     - 1.5471
-     - 1.5428
+     - 1.4434
+     - 1.4245
    * - 1.7 V
      - falling
-     - 1.5509
-     - 1.5377
+     - 1.3915
+     - 1.3807
 
-The row holds at tt only. The same bench at the other corners, run by `make model-parameters`,
-gave 1.43 % at ss_cold, 2.39 % at ss_hot, 1.59 % at ff_cold and 1.49 % at ff_hot. Note that the
-delay at ±100 mV is about 1.5 ns, against about 1.26 ns at the ±200 mV of the delay row, and about
-2.1 ns at ±50 mV: a small input is slow, and the model carries that.
+The row holds at tt only. The same bench at the other corners on the final cells
+(`make model-parameters`) gave 1.02 % at ss_cold, 2.20 % at ss_hot, 1.21 % at ff_cold and 1.49 %
+at ff_hot. Note that the delay at ±100 mV is about 1.45 ns, against about 1.28 ns at the ±200 mV of
+the delay row, and about 2.1 ns at ±50 mV: a small input is slow, and the model carries that.
 
 Parameters
 ~~~~~~~~~~
