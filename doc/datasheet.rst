@@ -198,52 +198,52 @@ samples at each corner. Delays are at ±200 mV, the other rows at ±100 mV.
      - met
    * - Propagation delay, ±200 mV, CM 0.9 V (ns)
      - ≤ 1.5
-     - 1.260
-     - 1.382
-     - 1.410
-     - 1.124
      - 1.281
+     - 1.251
+     - 1.423
+     - 1.147
+     - 1.382
      - extracted
      - met
    * - Delay spread over CM and supply (ps)
      - ≤ 350
-     - 163
-     - 260
-     - 169
-     - 203
+     - 209
+     - 184
+     - 214
      - 204
+     - 267
      - extracted
      - met
    * - Pulse-width distortion, 1010, worse CM end (ps)
      - ≤ 150
-     - 13
-     - 40
-     - 39
-     - 50
-     - 23
+     - 52
+     - 52
+     - 62
+     - 62
+     - 126
      - extracted
      - met
    * - Hysteresis over the trip common modes (mV)
      - 10 to 40
-     - 22.6 to 25.1
-     - 20.7 to 33.3
-     - 32.3 to 37.4
-     - 14.7 to 17.6
-     - 20.9 to 30.3
+     - 22.2 to 26.6
+     - 23.8 to 35.1
+     - 20.1 to 23.9
+     - 23.0 to 27.4
+     - 17.0 to 23.4
      - extracted
      - met
    * - Worst trip point, largest of 30 samples (mV)
      - ≤ 45
+     - 26.6
+     - 31.4
      - 26.5
-     - 35.2
-     - 35.0
-     - 20.7
-     - 28.6
+     - 25.8
+     - 27.8
      - extracted
      - met
    * - Supply current, PRBS-7, worst CM (mA)
      - ≤ 1.4
-     - 1.072
+     - 1.217
      -
      -
      -
@@ -252,12 +252,12 @@ samples at each corner. Delays are at ±200 mV, the other rows at ±100 mV.
      - met
    * - Model delay against the transistors, ±100 mV (%)
      - ≤ 15
-     - 1.34
+     - 1.31
      -
      -
      -
      -
-     - model and extracted
+     - model against extracted
      - met
    * - Bit errors at 600 Mb/s, CM ends (stretch, bits)
      - 0
@@ -270,47 +270,47 @@ samples at each corner. Delays are at ±200 mV, the other rows at ±100 mV.
      - met
    * - Core hysteresis, piadif_core alone (mV)
      - ≥ 10
-     - 22.5
-     - 20.7
-     - 32.2
-     - 14.7
-     - 21.0
+     - 22.2
+     - 23.9
+     - 20.0
+     - 22.9
+     - 17.2
      - extracted
      - met
    * - Least hysteresis of any of 30 samples (mV, own row)
      - ≥ 5
-     - 11.6
-     - 8.9
-     - 21.8
-     - 3.8
-     - 10.6
+     - 11.5
+     - 12.3
+     - 9.1
+     - 12.4
+     - 6.8
      - extracted
-     - missed at ff_cold
+     - met
    * - Tail sum, least over largest over CM (own row)
      - ≥ 0.8
-     - 0.871
-     - 0.692
-     - 0.883
-     - 0.865
-     - 0.910
+     - 0.945
+     - 0.822
+     - 0.945
+     - 0.951
+     - 0.968
      - extracted
-     - missed at ss_cold
+     - met
    * - Enable time (ns, own row)
      - ≤ 200
-     - 113.7
-     - 131.2
-     - 96.2
-     - 126.2
-     - 106.2
+     - 95.2
+     - 111.8
+     - 87.4
+     - 110.4
+     - 95.4
      - extracted
      - met
    * - Disabled VDD current (µA, own row)
      - ≤ 1
-     - 0.034
-     - 0.015
-     - 0.034
-     - 0.034
-     - 0.072
+     - 0.041
+     - 0.038
+     - 0.054
+     - 0.037
+     - 0.326
      - extracted
      - met
    * - Bits read high with EN low, zeros read as ones after EN rises (own rows)
@@ -322,15 +322,34 @@ samples at each corner. Delays are at ±200 mV, the other rows at ±100 mV.
      - 0, 0
      - extracted
      - met
+   * - Largest excursion above VDD, below VSS on EN edges (mV, own rows)
+     - ≤ 300
+     - 59, 224
+     - 113, 176
+     - 57, 240
+     - 48, 135
+     - 76, 227
+     - extracted
+     - met
+   * - Largest voltage across a device on EN edges (V, own row)
+     - ≤ 1.98
+     - 2.024
+     - 1.776
+     - 1.840
+     - 2.115
+     - 2.207
+     - extracted
+     - missed at tt, ff_cold, ff_hot
 
 The bit-error rows count at each bit centre after the measured delay. The worst trip point and the
-least hysteresis are over the 30 locked mismatch samples at each corner, and every other row is
-without mismatch. The model row compares the model in Icarus with the extracted transistors at
-tt. The planted faults were all caught in the same run: the tracking fold sources mirrored 1:1
-take hysteresis_min to 0 mV, the output mirror's missing standing current takes the pulse-width
-distortion to 179 ps at ss_cold, and one PMOS finger on the wrong drain fails LVS. The run took
-12.1 minutes of wall time on 8 cores and ended with SIGNOFF PASS for piadif_core and SIGNOFF OPEN
-for piadif and the crossings, whose open items are the two own rows below.
+least hysteresis of a sample are over the 30 locked mismatch samples at each corner, and every
+other row is without mismatch. The model row compares the model in Icarus with the extracted
+transistors at tt. The planted faults were all caught in the same run: the tracking fold sources
+mirrored 1:1 take hysteresis_min to 0 mV, the output mirror's missing standing current takes the
+pulse-width distortion to 220 ps at ss_hot, and one PMOS finger on the wrong drain fails LVS. The
+run took 76.6 minutes of wall time and 327 CPU-minutes on 8 cores, with other simulations running
+beside it, and ended with SIGNOFF PASS for piadif_core and SIGNOFF OPEN for piadif and the
+crossings, whose open item is the own row device_stress (Open items).
 
 Delay breakdown
 ~~~~~~~~~~~~~~~
@@ -741,7 +760,7 @@ At tt, in the CI run, the model is within 1.31 % of the transistors (extracted c
 The row holds at tt only. The same bench at the other corners on the final cells
 (`make model-parameters`) gave 1.02 % at ss_cold, 2.20 % at ss_hot, 1.21 % at ff_cold and 1.49 %
 at ff_hot. Note that the delay at ±100 mV is about 1.45 ns, against about 1.28 ns at the ±200 mV of
-the delay row, and about 2.1 ns at ±50 mV: a small input is slow, and the model carries that.
+the delay row, and about 2 ns at ±50 mV: a small input is slow, and the model carries that.
 
 Parameters
 ~~~~~~~~~~
