@@ -397,10 +397,10 @@ Crossings
 ~~~~~~~~~
 
 The locked corners pair slow devices with a low supply and fast devices with a high one. The
-shortest bench of each block also ran at the eight crossings that the ranges allow, outside CI
-(`make crossings`, signoff/sweeps/crossings.toml, extracted core, on the cells before the output
-hold, which does not act once the macro is enabled). Every row of the specification holds at
-every crossing:
+shortest bench of each block also ran at twelve crossings that the ranges allow, with the poly
+corner varied apart from the FET corner, outside CI (`make crossings`,
+signoff/sweeps/crossings.toml, extracted core, final cells). Every row of the specification holds
+at every crossing:
 
 .. list-table::
    :header-rows: 1
@@ -409,53 +409,72 @@ every crossing:
      - Hysteresis (mV)
      - Delay (ns)
      - PWD (ps)
-     - Tail sum (own row)
-   * - sf, −40 °C, 1.6 V
-     - 18.4 to 23.2
-     - 1.258
-     - 27.9
-     - 0.786
-   * - fs, −40 °C, 1.6 V
-     - 16.3 to 20.7
-     - 1.378
-     - 46.4
-     - 0.790
-   * - sf, 125 °C, 1.98 V
-     - 28.2 to 32.7
-     - 1.256
-     - 7.2
+     - Tail sum
+   * - sf, -40 C, 1.6 V, high res and cap
+     - 21.7 to 27.5
+     - 1.155
+     - 67.0
+     - 0.879
+   * - fs, -40 C, 1.6 V, high res and cap
+     - 21.7 to 28.9
+     - 1.269
+     - 38.3
+     - 0.884
+   * - sf, 125 C, 1.98 V, low res and cap
+     - 21.2 to 25.0
+     - 1.332
+     - 104.1
+     - 0.969
+   * - fs, 125 C, 1.98 V, low res and cap
+     - 22.5 to 26.6
+     - 1.445
+     - 78.6
+     - 0.967
+   * - ss, -40 C, 1.98 V, high res and cap
+     - 22.0 to 33.0
+     - 1.221
+     - 60.9
+     - 0.921
+   * - ff, 125 C, 1.6 V, low res and cap
+     - 15.7 to 23.7
+     - 1.380
+     - 56.8
+     - 0.967
+   * - ff, -40 C, 1.6 V, high res and cap
+     - 19.1 to 23.1
+     - 1.169
+     - 51.1
      - 0.911
-   * - fs, 125 °C, 1.98 V
-     - 29.2 to 33.6
-     - 1.368
-     - 8.7
-     - 0.901
-   * - ss, −40 °C, 1.98 V
-     - 20.7 to 28.3
-     - 1.211
-     - 17.1
-     - 0.834
-   * - ff, 125 °C, 1.6 V
-     - 17.4 to 27.6
-     - 1.351
-     - 16.9
-     - 0.907
-   * - ff, −40 °C, 1.6 V
-     - 12.8 to 15.7
-     - 1.241
-     - 51.0
-     - 0.823
-   * - ss, 125 °C, 1.98 V
-     - 35.6 to 36.3
-     - 1.360
-     - 21.8
-     - 0.898
+   * - ss, 125 C, 1.98 V, low res and cap
+     - 26.2 to 29.1
+     - 1.415
+     - 66.5
+     - 0.963
+   * - ff, -40 C, 1.6 V, low res and cap
+     - 20.0 to 24.5
+     - 1.173
+     - 37.4
+     - 0.899
+   * - ss, 125 C, 1.98 V, high res and cap
+     - 19.4 to 24.8
+     - 1.444
+     - 107.0
+     - 0.966
+   * - ff, 125 C, 1.6 V, high res and cap
+     - 12.6 to 17.7
+     - 1.400
+     - 92.3
+     - 0.968
+   * - ss, -40 C, 1.98 V, low res and cap
+     - 27.3 to 36.2
+     - 1.208
+     - 36.9
+     - 0.913
 
-The resistors and capacitors follow the supply: high at 1.6 V, low at 1.98 V. The tail sum misses
-at the two cold crossings with a slow NMOS or PMOS, as it does at ss_cold. signoff/crossings.toml
-keeps five of these cases in CI: hysteresis_min at fs, −40 °C, 1.6 V and at both ff crossings
-at 1.6 V, and the tail sum at sf and fs at −40 °C. The enable bench ran at sf and fs at −40 °C and at
-both ff crossings at 1.6 V with the output hold (96.2 ns to 131.2 ns, no false ones).
+The least hysteresis is at fast devices, 125 °C and high poly resistance (12.6 mV) and the largest
+at slow devices, −40 °C and low poly resistance (36.2 mV). signoff/crossings.toml keeps the
+hysteresis at those and at the earlier worst cases, the tail sum at sf and fs at −40 °C, and the
+enable rows at ss, −40 °C, 1.98 V in CI.
 
 Mismatch
 ~~~~~~~~
