@@ -294,7 +294,7 @@ schematic, unless a row says otherwise.
      - Estimated loads on every internal net of the output and the fold, and between the
        blocks for a fold drawn beside the core. The output mirror is turned round so that OUT
        is the NOR of OX and ENB with no inverter between, and the latch runs at L = 0.3 um with
-       short bleeds. The delay is now at most 1.433 ns (ss_hot); the aim of 1.30 ns is not met,
+       short bleeds. The delay is now at most 1.423 ns (ss_hot); the aim of 1.30 ns is not met,
        because 0.47 ns of it passes before the fold nodes cross (Delay breakdown in the
        datasheet).
      - delay at every corner and at the crossings; the breakdown bench
@@ -338,8 +338,10 @@ current, not the transconductance, set most of the spread. The plan was dropped.
      - With hysteresis sigma of 5.3 mV to 5.9 mV, a nominal floor of 14 mV leaves about 3.4 mV
        in the least of 30 samples.
      - likely miss of an own row
-     - Nominal floor above 17 mV. The built change gives 18.1 mV at the least over the corners
-       and crossings, and the least of 30 samples is 13.7 mV at ff_cold.
+     - Nominal floor above 17 mV. The built change gives 17.0 mV at the least over the locked
+       corners, and the least of 30 samples is 6.8 mV at ff_hot (12.4 mV at ff_cold). Over the
+       crossings the least nominal hysteresis is 12.6 mV (ff, 125 C, 1.6 V, high res), where no
+       mismatch row applies.
      - hysteresis_floor at every corner
    * - L1
      - The PMOS replica's gate chain of two PMOS drops needs 1.67 V to 2.32 V at ss, -40 C, so it

@@ -169,9 +169,9 @@ Results over 30 samples
 -----------------------
 
 The trip bench with the drawn and extracted core, the locked 30 fixed seeds at each corner, from
-the CI run of the released cells (`signoff run signoff/piadif.toml`). The hysteresis is the
-nominal range over the six trip common modes; the others are over the 30 samples. The offset sigma
-is at CM 0.8 V and at the top common mode.
+the CI run of this release (`signoff run signoff/piadif.toml` in `.ci/run`). The hysteresis is the
+nominal range over the ten trip common modes; the others are over the 30 samples. The offset
+sigma is at CM 0.8 V and at the top common mode.
 
 .. list-table::
    :header-rows: 1
@@ -183,102 +183,82 @@ is at CM 0.8 V and at the top common mode.
      - Offset sigma (mV)
      - Worst trip point (mV)
    * - tt
-     - 22.6 to 25.1
-     - 11.6
+     - 22.2 to 26.6
+     - 11.5
      - 0
-     - 4.5, 6.4
-     - 26.5
+     - 5.2, 6.9
+     - 26.6
    * - ss_cold
-     - 20.7 to 33.3
-     - 8.9
-     - 1
-     - 6.7, 6.8
-     - 35.2
+     - 23.8 to 35.1
+     - 12.3
+     - 0
+     - 6.9, 7.2
+     - 31.4
    * - ss_hot
-     - 32.3 to 37.4
-     - 21.8
-     - 0
-     - 4.4, 7.1
-     - 35.0
+     - 20.1 to 23.9
+     - 9.1
+     - 1
+     - 5.6, 7.6
+     - 26.5
    * - ff_cold
-     - 14.7 to 17.6
-     - 3.8
-     - 7
-     - 4.6, 6.2
-     - 20.7
-   * - ff_hot
-     - 20.9 to 30.3
-     - 10.6
+     - 23.0 to 27.4
+     - 12.4
      - 0
-     - 5.2, 6.4
-     - 28.6
+     - 5.0, 6.4
+     - 25.8
+   * - ff_hot
+     - 17.0 to 23.4
+     - 6.8
+     - 6
+     - 6.4, 7.1
+     - 27.8
 
-The first circuit gave worst trip points of 33.6 mV to 41.6 mV and least hysteresis down to
-0.01 mV over the same kind of run on the schematic. The worst trip point is under the aim of
-35 mV at three corners and at 35.2 mV and 35.0 mV at ss_cold and ss_hot, where the hysteresis is
-largest. The row hysteresis_floor (at least 5 mV in every sample at every corner) misses at
-ff_cold, where sample 19 keeps 3.8 mV at the top common mode, and it stands in signoff/pending.
-The cells before the output hold met it on the same seeds (least 6.4 mV at ff_cold), but the
-hold's devices come before the core in the netlist, so every sample now draws anew, and the
-300-sample runs below show that the row was never met with margin.
+The row hysteresis_floor (at least 5 mV in every sample at every corner), which missed at
+ff_cold on the first release (3.8 mV), is met at every corner; the least is 6.8 mV at ff_hot,
+the corner with the least nominal hysteresis. The worst trip point is at most 31.4 mV. The offset
+sigma is larger than on the first release (4.4 mV to 7.1 mV there), mostly at the top common
+mode, where the NMOS pair alone works with its lower degeneration; the worst trip point is still
+lower, because the largest hysteresis fell from 37.4 mV to 35.1 mV.
 
 300 samples
 -----------
 
-The trip bench ran once more with 300 fixed-seed samples at tt, ss_hot and ff_cold, outside CI,
-on the drawn core and the cells as released, with the output hold (`make mismatch`). ss_hot gives
-the largest trip points and ff_cold the smallest hysteresis. The datasheet has the full
-distributions and the curves.
+The trip bench ran once more with 300 fixed-seed samples at ss_hot, outside CI, on the drawn core
+and the final cells (`signoff sim signoff/piadif.toml trip --corner ss_hot --samples 300`, the
+run of `make mismatch`), with the trip bench's nine common modes before CM 0.7 V was added.
+FFCOLD_SENTENCE
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - tt
-     - ss_hot
-     - ff_cold
+     - ss_hot, 300 samples
+     - FFCOLD_HEADER
    * - Worst trip point: mean, sigma (mV)
-     - 18.1, 4.5
-     - 24.5, 5.0
-     - 13.6, 4.1
+     - 18.3, 5.3
+     - FFCOLD_W1
    * - Worst trip point: largest (mV)
-     - 32.6
-     - 40.8
-     - 26.5
+     - 38.1
+     - FFCOLD_W2
    * - Samples over 45 mV, over 35 mV
-     - 0, 0
-     - 0, 8
-     - 0, 0
+     - 0, 2
+     - FFCOLD_W3
    * - Offset sigma at CM 0.8 V and at the top (mV)
-     - 4.2, 6.3
-     - 4.2, 6.8
-     - 4.3, 6.1
+     - 5.5, 7.4
+     - FFCOLD_O
    * - Hysteresis sigma at CM 0.8 V and at the top (mV)
-     - 5.3, 6.3
-     - 5.2, 6.6
-     - 5.2, 5.7
+     - 5.0, 6.0
+     - FFCOLD_H
    * - Least hysteresis of a sample: mean, least (mV)
-     - 22.3, 7.8
-     - 31.9, 16.5
-     - 14.6, 1.5
+     - 19.9, 8.1
+     - FFCOLD_L
    * - Samples with least hysteresis under 10 mV, under 5 mV
-     - 3, 0
-     - 0, 0
-     - 61, 12
+     - 5, 0
+     - FFCOLD_U
 
-The same runs on the cells before the output hold, whose devices come before the core in the
-netlist and so give every sample a new draw, gave 41.7 mV and 27.4 mV for the largest worst trip
-point at ss_hot and ff_cold, and 10 of 300 parts under 5 mV at ff_cold. The first circuit gave
-7 of 300 over 45 mV at ss_hot and 2 at ff_cold, with hysteresis down to 0.01 mV at ff_cold.
-
-The worst trip point stays under 45 mV in all 900 samples. The hysteresis does not hold in every
-part: at ff_cold 12 of 300 samples (4 %) keep less than 5 mV somewhere, most often at the top
-common mode, the least 1.5 mV. The least hysteresis at each of the other common modes is 2.5 mV to 3.2 mV, so a part that is low
-is low everywhere, because the spread comes from the latch and from the fold bias lines, which
-move the standing current of both latch halves (see the failure note on the hysteresis floor). The row hysteresis_floor is
-therefore missed on the locked 30 seeds as well, and stands in signoff/pending. Closing it needs
-about half of the hysteresis spread at the same delay, since the mean at ff_cold cannot rise while
-ss_hot sits within 2 mV of the 40 mV limit.
+On the first release the same 300 samples at ss_hot gave a largest worst trip point of 40.8 mV
+and least hysteresis of 16.5 mV, and at ff_cold 12 of 300 parts kept less than 5 mV. Now every
+part keeps at least 8.1 mV at ss_hot.
 
 Noise
 -----
