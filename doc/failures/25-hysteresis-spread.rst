@@ -38,9 +38,9 @@ it where the transconductance is high:
 
 * The sink line is a copy of the fold-source line (XMPFD2, XMPFC2 in piadif_bias), so the
   difference of the two is one line's current and not the difference of two lines.
-* The master PMOS line and its copies are at L = 1 um, and the PMOS tail mirrors the master
-  directly. The tracking copy of the NMOS tail is 4% wider, for the PMOS tail's loss at the top
-  common mode.
+* The PMOS tail mirrors a diode with code legs of its own from IREF (a diode fed from VBN had
+  given 146 uA to 174 uA between corners, and the tail on the master line slowed the enable). The
+  tracking copy of the NMOS tail is 4% wider, for the PMOS tail's loss at the top common mode.
 * With those, and with the switch diode and the tracking copy under cascodes on VCN, the
   standing current stayed within 78 uA to 93 uA over seven corners and common mode
   (schematic), and the hysteresis then followed the transconductance, which falls as the
@@ -57,6 +57,8 @@ it where the transconductance is high:
   with short bleeds, for less capacitance on HA and HB. The NMOS degeneration went from 385 Ohm
   to 289 Ohm, so the two pairs give about the same hysteresis on either side of the hand-over.
 
-With the drawn core the hysteresis now lies between 18.1 mV and 37.1 mV over the five locked
-corners and both crossings (Matching and hysteresis has the run). The change costs about
-20 uA of supply current at tt for the bleed line.
+With the drawn core the hysteresis now lies between 17.0 mV and 35.1 mV over the five locked
+corners and between 12.6 mV and 36.3 mV over the crossings of process, poly corner, supply and
+temperature (Matching and hysteresis has the runs). The bleed over-corrects: the least is now at
+fast devices, 125 C and high poly resistance. The supply current at tt went from 1.072 mA to
+1.217 mA, of which 20 uA is the bleed line and 80 uA the PMOS tail's own diode and code legs.
