@@ -41,9 +41,9 @@ it where the transconductance is high:
 * The PMOS tail mirrors a diode with code legs of its own from IREF (a diode fed from VBN had
   given 146 uA to 174 uA between corners, and the tail on the master line slowed the enable). The
   tracking copy of the NMOS tail is 4% wider, for the PMOS tail's loss at the top common mode.
-* With those, and with the switch diode and the tracking copy under cascodes on VCN, the
-  standing current stayed within 78 uA to 93 uA over seven corners and common mode
-  (schematic), and the hysteresis then followed the transconductance, which falls as the
+* With the sink line copied, the tail then on a master line at L = 1 um, and the switch diode
+  and the tracking copy under cascodes on VCN, the standing current stayed within 78 uA to 93 uA
+  over seven corners and common mode (schematic), and the hysteresis then followed the transconductance, which falls as the
   temperature rises: 11.6 mV to 36.0 mV. The cascodes were taken out again once the bleed line
   below was in: on VCN the switch diode's cascode sat 73 mV inside triode in the hand-over at
   ss_hot (headroom bench, schematic), a gate of its own (a VGS plus 0.15 V) still left it 58 mV
