@@ -846,28 +846,31 @@ floorplan, the matching and the extracted wiring capacitance.
 Open items
 ----------
 
-Every row of the specification is met at every locked corner. Two of the project's own rows are
-not, and they stand in signoff/pending, which CI prints:
+Every row of the specification is met at every locked corner and at every crossing run. One of
+the project's own rows is not, and it stands in signoff/pending, which CI prints:
 
-- **Tail sum at ss_cold**, 0.692 against 0.8 (0.865 to 0.910 at the other corners). At ss, −40 °C and 1.6 V the two pairs cannot both keep
-  0.1 V across their tails at common modes between about 0.65 V and 0.85 V, so the sum of their
-  currents dips there. The receiver still meets every row of the specification at that corner
-  and at the cold crossings, where the row misses too (0.786 and 0.790). Three attempts are
-  recorded in the failure note on the dead band. The third, longer tails with a PMOS pair of twice
-  the width, met the row on the drawn core (0.825, and 0.880 and 0.887 at the crossings), but it
-  is not in this release: it takes 35 ps of the delay margin at ss_hot and 82 ps of spread at
-  ff_hot, it moves the recovery of the switch reference to which the output hold is timed, and
-  the bit-error benches were never run on it.
-- **Hysteresis floor at ff_cold**, 3.8 mV against 5 mV (sample 19, at the top common mode). The row asks every one of the 30 fixed-seed
-  mismatch samples to keep 5 mV of hysteresis at every trip common mode. About 4 % of
-  parts keep less at some common mode at ff, −40 °C, most often the top one (see Mismatch above),
-  so 30 samples catch one more often than not. The mean cannot rise, because ss_hot is within 2 mV of the 40 mV limit,
-  and the spread comes in equal parts from the latch and the fold bias lines. The attempts are in
-  the failure notes on the top common mode and on the hysteresis floor. A part with little
-  hysteresis still switches at its offset, but it loses most of its protection against chatter
-  on a slow or idle input. The delay and bit-error benches were not run with mismatch samples.
+- **Voltage across a device on the enable edges**, 2.024 V at tt, 2.115 V at ff_cold, 2.207 V at
+  ff_hot and 2.103 V at ss, −40 °C, 1.98 V against 1.98 V. On EN rising the PMOS tail's gate
+  falls from VDD before the tail conducts, and its gate overlap pulls SP, which floats near VSS
+  at CM 0.1 V while the macro is disabled, up to 240 mV under VSS. At 1.98 V the enable clamps'
+  own edges add up to 0.13 V elsewhere. No node floats and every node stays within 240 mV of the
+  rails, so the junctions are never forward-biased by more than that. The attempts are in the
+  failure note on EN falling and in Enable.
 
-The macro has no feedback amplifier and no self-biased block: IREF feeds the bias, and the
-replica stacks that set the cascode levels and the switch reference are open loop. So no stability
-or start-up row applies. Failsafe detection of an open input is not built, and only the core is
-drawn.
+Margins that are thin or aims that are missed, none of them a row:
+
+- The hysteresis at ff, 125 °C, 1.6 V with high poly resistance is 12.6 mV, against the aim of
+  17 mV that leaves room for mismatch; the bleed over-corrects the poly corner and temperature.
+  No mismatch row is judged there.
+- The least hysteresis of the 30 locked samples at ff_hot is 6.8 mV, against the floor of 5 mV.
+- The delay at ss_hot is 1.423 ns, against the aim of 1.30 ns (Delay breakdown).
+- The pulse-width distortion at ff_hot is 126 ps against 150 ps.
+- The tails and the tracking sources keep less than 50 mV of saturation margin at ss_cold in the
+  dead band between the pairs (Headroom), which stands in signoff/pending as the project's own
+  item headroom.
+- The supply current at tt is 1.217 mA, 0.18 mA under the limit.
+
+The macro has no feedback amplifier and no self-biased block: IREF feeds the bias, the replica
+stacks that set the cascode levels and the switch reference are open loop, and the bleed line is
+a set current into a diode and a resistor. So no stability or start-up row applies. Failsafe
+detection of an open input is not built, and only the core is drawn.
