@@ -4,8 +4,8 @@ Piadif LVDS receiver
 Piadif is an LVDS receiver hard macro for SKY130. It takes a differential input of ±100 mV or more
 at 400 Mb/s, at any common mode from 0.1 V to VDD − 0.1 V, and gives a CMOS output that drives
 one sky130_fd_sc_hd flip-flop. It works from 1.6 V to 1.98 V and from −40 °C to 125 °C, takes
-about 1.1 mA at 1.8 V, and has 17 mV to 35 mV of hysteresis over every process, poly corner,
-supply and temperature, so a slow or idle input does not chatter.
+about 1.2 mA at 1.8 V, and has about 25 mV of hysteresis at tt, 12.6 mV to 36.3 mV over every
+process, poly corner, supply and temperature, so a slow or idle input does not chatter.
 
 An NMOS and a PMOS input pair work side by side, so one of them always has headroom. A tail
 switch hands the tail current to the NMOS pair as the common mode rises. Both pairs are folded

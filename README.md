@@ -5,7 +5,7 @@ Piadif is an LVDS receiver hard macro for SKY130. It receives a ±100 mV differe
 1.98 V supply from −40 °C to 125 °C. An NMOS and a PMOS input pair work side by side, and a tail
 switch hands the tail current to whichever pair has headroom. Both pairs are folded and summed at
 two latch nodes, where a diode and cross-coupled load gives the hysteresis, about 25 mV at tt and
-17 mV to 35 mV over every process, poly corner, supply and temperature: a bleed on each latch node,
+12.6 mV to 36.3 mV over every process, poly corner, supply and temperature: a bleed on each latch node,
 smallest when cold and at low poly resistance, makes the latch's trip current follow the pairs'
 transconductance. An output mirror and a gate make the CMOS output. A 100 Ω centre-tapped poly termination and a cascoded bias
 mirror with a 2-bit bias code complete the macro. After EN rises, a timer in the bias block
