@@ -677,16 +677,17 @@ schematics.
 
 Delay of single ±200 mV edges against input common mode at 1.6 V, 1.8 V and 1.98 V, rising
 (solid) and falling (dashed), from the spread bench at tt, ss_cold and ff_hot
-(`signoff sim signoff/piadif.toml spread --corner C`, scripts/plot_delay.py). The
-delay runs from 1.155 ns to 1.318 ns at tt (163 ps of spread), 1.133 ns to 1.393 ns at ss_cold
-(260 ps) and 1.157 ns to 1.361 ns at ff_hot (204 ps). The bump between 0.5 V and 0.9 V is the
+(the spread runs of the CI run of this release, scripts/plot_delay.py). The delay runs from
+1.104 ns to 1.313 ns at tt (209 ps of spread), 1.102 ns to 1.286 ns at ss_cold (184 ps) and
+1.124 ns to 1.391 ns at ff_hot (267 ps). The bump between 0.5 V and 0.9 V is the
 hand-over of the tail from the PMOS pair to the NMOS pair.
 
 .. image:: piadif_trip.png
 
-Hysteresis and offset at the six trip common modes over 300 fixed-seed mismatch samples, with
-the mean, a band of ±3 sigma and the least and largest sample, at tt, ss_hot and ff_cold
-(`make mismatch`, scripts/plot_trip.py).
+Hysteresis and offset at the trip common modes over fixed-seed mismatch samples, with the mean,
+a band of ±3 sigma and the least and largest sample: 300 samples at ss_hot and TRIPFF
+(`signoff sim signoff/piadif.toml trip --corner C --samples N`, scripts/plot_trip.py). The
+300-sample run at tt of `make mismatch` was not made again on the final cells.
 
 .. image:: piadif_waveform.png
 
