@@ -61,6 +61,10 @@ crossing kept there (least 15.7 mV, at ff, 125 °C, 1.6 V, low res; largest 24.8
 1.98 V, high res), the tail sum at sf and fs at −40 °C (0.879 and 0.884), and the enable rows at
 ss, −40 °C, 1.98 V, high res (112.6 ns, no false ones), where device_stress misses at 2.103 V.
 The verdicts are SIGNOFF PASS for piadif_core and SIGNOFF OPEN for piadif and the crossings.
+Two crossing rows were added to signoff/crossings.toml after that run, hysteresis_min at ff,
+125 °C, 1.6 V, high res and hysteresis_max at ss, −40 °C, 1.98 V, low res, where the present
+circuit has its extremes; `signoff run signoff/crossings.toml` alone then gave 12.6 mV and
+36.2 mV there, and SIGNOFF OPEN on device_stress only.
 The whole run of `.ci/run` in a fresh clone, with an empty HOME, took 76.6 minutes of wall time
 and 327 minutes of CPU time (user and system) on the 8 cores, with other simulations of this
 release running beside it for most of that time; the aim of 30 minutes is missed, mostly by the
