@@ -480,9 +480,11 @@ Mismatch
 ~~~~~~~~
 
 The kit's models give the FETs VT mismatch and the poly resistors a relative mismatch. The trip
-bench ran with 300 fixed-seed samples at tt, ss_hot (largest trip points) and ff_cold (least
-hysteresis), outside CI (`make mismatch`, extracted core, no trim). The offset and hysteresis rows
-are over the six trip common modes of every sample.
+bench ran with 300 fixed-seed samples at ss_hot and 90 at ff_cold, outside CI (`signoff sim
+signoff/piadif.toml trip --corner C --samples N`, extracted core, final cells, no trim); the
+300-sample run at tt of `make mismatch` was not made again, and ff_cold got 90 samples because
+each takes about a minute there. The offset and hysteresis rows are over every trip common mode
+of every sample.
 
 .. list-table::
    :header-rows: 1
@@ -493,67 +495,47 @@ are over the six trip common modes of every sample.
      - Sigma
      - Least
      - Largest
-   * - tt
-     - Offset
-     - 0.12
-     - 4.58
-     - −16.35
-     - 19.47
-   * - tt
-     - Hysteresis
-     - 24.09
-     - 5.55
-     - 7.78
-     - 40.99
-   * - tt
-     - Worst trip point of a part
-     - 18.05
-     - 4.46
-     - 7.94
-     - 32.60
    * - ss_hot
      - Offset
-     - 0.07
-     - 4.81
-     - −17.87
-     - 20.81
+     - −0.55
+     - 6.43
+     - −21.13
+     - 17.98
    * - ss_hot
      - Hysteresis
-     - 34.05
-     - 5.87
-     - 16.52
-     - 54.04
+     - 22.08
+     - 5.66
+     - 8.10
+     - 44.30
    * - ss_hot
      - Worst trip point of a part
-     - 24.51
-     - 4.97
-     - 13.82
-     - 40.77
+     - 18.30
+     - 5.26
+     - 7.97
+     - 38.07
    * - ff_cold
      - Offset
-     - 0.15
-     - 4.57
-     - −15.64
-     - 19.01
+     - −0.19
+     - 5.99
+     - −18.93
+     - 16.08
    * - ff_cold
      - Hysteresis
-     - 16.87
+     - 25.63
+     - 5.47
+     - 12.42
+     - 46.01
+   * - ff_cold
+     - Worst trip point of a part
+     - 19.83
      - 5.34
-     - 1.45
-     - 33.49
-   * - ff_cold
-     - Worst trip point of a part
-     - 13.59
-     - 4.10
-     - 4.36
-     - 26.50
+     - 9.55
+     - 36.45
 
-The offset sigma is 4.0 mV to 4.4 mV up to CM 0.9 V and 6.1 mV to 6.8 mV at the top common mode,
-where the NMOS pair alone works and the tracking fold sources carry its tail. No part of the 900
-has a worst trip point over 45 mV (8 of 300 are over 35 mV at ss_hot). The hysteresis holds in
-every part at tt and ss_hot (least 7.8 mV and 16.5 mV), but at ff_cold 12 of 300 parts (4 %)
-keep less than 5 mV at some common mode and 61 less than 10 mV, the least 1.5 mV. See Open items
-below.
+The offset sigma is about 5.5 mV up to CM 0.9 V and 7.3 mV to 7.4 mV at the top common mode,
+where the NMOS pair alone works. No part has a worst trip point over 45 mV (2 of 300 are over
+35 mV at ss_hot, 1 of 90 at ff_cold). Every part keeps at least 8.1 mV of hysteresis at ss_hot and
+12.4 mV at ff_cold. In the 30 locked samples of CI the least is 6.8 mV, at ff_hot.
 
 Enable and disable
 ~~~~~~~~~~~~~~~~~~
@@ -685,7 +667,7 @@ hand-over of the tail from the PMOS pair to the NMOS pair.
 .. image:: piadif_trip.png
 
 Hysteresis and offset at the trip common modes over fixed-seed mismatch samples, with the mean,
-a band of ±3 sigma and the least and largest sample: 300 samples at ss_hot and TRIPFF
+a band of ±3 sigma and the least and largest sample: 300 samples at ss_hot and 90 at ff_cold
 (`signoff sim signoff/piadif.toml trip --corner C --samples N`, scripts/plot_trip.py). The
 300-sample run at tt of `make mismatch` was not made again on the final cells.
 

@@ -226,39 +226,41 @@ lower, because the largest hysteresis fell from 37.4 mV to 35.1 mV.
 The trip bench ran once more with 300 fixed-seed samples at ss_hot, outside CI, on the drawn core
 and the final cells (`signoff sim signoff/piadif.toml trip --corner ss_hot --samples 300`, the
 run of `make mismatch`), with the trip bench's nine common modes before CM 0.7 V was added.
-FFCOLD_SENTENCE
+At ff_cold the same bench ran 90 samples (`signoff sim signoff/piadif.toml trip --corner ff_cold
+--samples 90`), with the ten common modes: a run of 300 would have taken about 4.5 CPU-hours
+there, where each sample takes 57 s, and did not fit beside CI in this release.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - ss_hot, 300 samples
-     - FFCOLD_HEADER
+     - ff_cold, 90 samples
    * - Worst trip point: mean, sigma (mV)
      - 18.3, 5.3
-     - FFCOLD_W1
+     - 19.8, 5.3
    * - Worst trip point: largest (mV)
      - 38.1
-     - FFCOLD_W2
+     - 36.4
    * - Samples over 45 mV, over 35 mV
      - 0, 2
-     - FFCOLD_W3
+     - 0, 1
    * - Offset sigma at CM 0.8 V and at the top (mV)
      - 5.5, 7.4
-     - FFCOLD_O
+     - 5.5, 7.3
    * - Hysteresis sigma at CM 0.8 V and at the top (mV)
      - 5.0, 6.0
-     - FFCOLD_H
+     - 5.2, 6.0
    * - Least hysteresis of a sample: mean, least (mV)
      - 19.9, 8.1
-     - FFCOLD_L
+     - 23.2, 12.4
    * - Samples with least hysteresis under 10 mV, under 5 mV
      - 5, 0
-     - FFCOLD_U
+     - 0, 0
 
 On the first release the same 300 samples at ss_hot gave a largest worst trip point of 40.8 mV
 and least hysteresis of 16.5 mV, and at ff_cold 12 of 300 parts kept less than 5 mV. Now every
-part keeps at least 8.1 mV at ss_hot.
+part keeps at least 8.1 mV at ss_hot and 12.4 mV at ff_cold.
 
 Noise
 -----
