@@ -83,8 +83,9 @@ The hysteresis now lies between 17.0 mV and 35.1 mV at the five corners, and bet
 36.3 mV over the crossings of process, poly corner, supply and temperature on a grid of 0.1 V
 steps (`make grid`, Matching and hysteresis); the first release gave 9.1 mV to 41.5 mV there. The
 aim of 17 mV to 36 mV is met at the locked corners and missed at ff, 125 °C, 1.6 V with high res
-(12.6 mV). In 300 samples at ss_hot (`make mismatch`, outside CI) the worst trip point stays
-under 38.1 mV and every part keeps at least 8.1 mV of hysteresis. The delay breakdown and the
+(12.6 mV). In 300 samples at ss_hot and 90 at ff_cold (the trip bench with `--samples`, outside CI; the
+300 of `make mismatch` at ff_cold and tt were not run again, for CPU time) the worst trip point
+stays under 38.1 mV and every part keeps at least 8.1 mV of hysteresis. The delay breakdown and the
 remaining margins are in the datasheet.
 
 The macro has no feedback amplifier and no self-biased block. IREF feeds the bias, the replica
@@ -116,7 +117,7 @@ its results in `doc/`:
 
 | Target | What it runs | Record |
 |---|---|---|
-| `make mismatch` | the trip bench with 300 samples at tt, ss_hot and ff_cold | Matching and hysteresis; datasheet |
+| `make mismatch` | the trip bench with 300 samples at tt, ss_hot and ff_cold (this release ran ss_hot with 300 and ff_cold with 90) | Matching and hysteresis; datasheet |
 | `make crossings` | trip, delay, pwd and tails at the twelve crossings (signoff/sweeps/crossings.toml) | Crossings |
 | `make grid` | the trip bench on a 0.1 V grid at the five corners and at four crossings | Matching and hysteresis |
 | `make headroom` | the saturation margin of every device at the five corners, schematic | Headroom |
