@@ -590,12 +590,14 @@ not kept, gave 223.7 ns at tt and 243.7 ns at ss_cold. Enable in `doc/` has the 
 Bias codes
 ~~~~~~~~~~
 
-BIAS1 and BIAS0 switch 10 µA units of the master bias line: two are always on, BIAS0 adds one and
-BIAS1 adds two. Every current of the macro scales with the code, the hysteresis, a current ratio,
-stays put, and the delay grows as the current falls. The table gives the worst delay of the four
-edges at ±100 mV at CM 0.1 V and VDD − 0.1 V, and the supply current at the worse common-mode end
-under PRBS-7 at 400 Mb/s, from `make codes` (`signoff sim signoff/piadif.toml codes --corner C`,
-extracted core). The ff corners were not run.
+BIAS1 and BIAS0 switch 10 µA units of the master bias line, and twice as many of the PMOS
+tail's own line: two are always on, BIAS0 adds one and BIAS1 adds two. Every current of the macro
+but the latch bleed's VGS over its resistor scales with the code, and the delay grows as the
+current falls. The table gives the worst delay of the four edges at ±100 mV at CM 0.1 V and
+VDD − 0.1 V, and the supply current at the worse common-mode end under PRBS-7 at 400 Mb/s, from
+`make codes` (`signoff sim signoff/piadif.toml codes --corner C`, extracted core) on the cells of
+the first release; it was not run on the final cells, whose tail line and bleed changed. The ff
+corners were not run.
 
 .. list-table::
    :header-rows: 1
