@@ -85,8 +85,9 @@ mismatch: patterns layout
 		signoff sim $(CONFIG) trip --corner $$corner --samples 300 -j $(JOBS) --out build/mc300_$$corner; \
 	done
 
-# The trip bench on a common-mode grid of 0.1 V steps, at the five corners and at the two
-# crossings where the first release missed the hysteresis limits
+# The trip bench on a common-mode grid of 0.1 V steps, at the five corners, at the two crossings
+# where the first release missed the hysteresis limits and at the two where this one has its
+# least and largest hysteresis
 GRID_CROSSINGS := ff_cold_1v6_low ss_hot_1v98_high ff_hot_1v6_high ss_cold_1v98_low
 
 grid: patterns layout
