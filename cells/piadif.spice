@@ -17,8 +17,13 @@ CFN1 FN1 VSS 14f  $ 80 um, strap to the fold sources, tracking sources and NMOS 
 CFN2 FN2 VSS 14f
 CFP1 FP1 VSS 9f   $ 50 um, PMOS pair to the fold sinks and NMOS cascodes
 CFP2 FP2 VSS 9f
-CHA HA VSS 9f     $ 50 um, latch to the PMOS cascodes and bleeds, and on to the output mirror
-CHB HB VSS 9f
+* HA and HB: the PMOS cascodes, the bleeds and the output mirror's inputs sit against the latch,
+* and a VSS track runs between HA and HB wherever they run together. The coupling is where the two
+* leave the shield, at the latch and at the output mirror, and it counts about twice against the
+* delay, because HA and HB swing in opposite directions.
+CHA HA VSS 4f     $ 20 um beside the VSS shield
+CHB HB VSS 4f
+CHAB HA HB 1f     $ the unshielded ends, about 10 um at minimum spacing
 * The core's extraction gives both well junctions as area capacitance at 0.12 fF/um2: the PMOS
 * pair's n-well to the substrate (SP to VSS, 375 um2, 45 fF) and the isolated p-well to the deep
 * n-well (SN to VDD, 919 um2, 110 fF). It gives no perimeter part for either, so only the wires
