@@ -1,29 +1,49 @@
-* Piadif output: mirrors from HA and HB, and the enable gate
-.subckt piadif_out HA HB VBN ENB OUT VDD VSS
+* Piadif output: mirrors from HA and HB, the output gate and its release
+.subckt piadif_out HA HB VBN HOLD OUT VDD VSS
 
 * Output mirror, OX high when HA is high
-* OX rises through one more mirror than it falls, so the two paths are balanced by the PMOS mirror's
-* L and ratio and by the standing current in its diode. Recheck the pwd bench at every corner after
-* changing any of them or the latch diodes.
+* OX falls through XMOA alone but rises through XMOB and the PMOS mirror, and XMOA must also
+* overcome XMPOA while OB recovers. XMOA therefore gets four fingers and the PMOS mirror a gain of
+* 2.5, which balances the two paths at +-100 mV and +-200 mV. XMOA draws no standing current of
+* its own beyond what XMPOA lets through, so the larger copy costs only HB's capacitance. Recheck
+* the pwd bench at every corner after changing any of them or the latch diodes.
 XMOB OB HA VSS VSS sky130_fd_pr__nfet_01v8 W=1.2 L=0.3 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ one finger of the latch diode, so W/nf and L follow XMDA
-XMOA OX HB VSS VSS sky130_fd_pr__nfet_01v8 W=1.2 L=0.3 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ same as XMOB
-XMOK OB VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4.5 L=0.5 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58  $ about 8 uA, sets the balance when cold
-XMPOB OB OB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ L = 0.2 um, because at 0.15 um XMPOA at low OX carried over three times the diode current
-XMPOA OX OB VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.2 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16  $ 0.75 of the diode, the width that centres the pulse-width distortion
-XMOXC OX ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds OX low when disabled
+XMOA OX HB VSS VSS sky130_fd_pr__nfet_01v8 W=4.8 L=0.3 nf=4 ad=0.696 as=0.87 pd=5.96 ps=7.45  $ four such fingers
+XMOK OB VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4.5 L=0.5 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58  $ about 8 uA, so OB recovers before XMOA has to pull OX down
+XMPOB OB OB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ small, since its gate and XMPOA's load OB; L = 0.2 um keeps XMPOA's gain at low OX
+XMPOA OX OB VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=0.2 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16  $ 2.5 times the diode
+XMOXC OX HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds OX at the one state while HOLD is high
 
-* Enable gate
-* OUT is the NOR of OX and ENB, with no inverter between, because the mirror is turned round so
-* that OX falls as OUT rises. It saves about 100 ps at ss, 125 C. The ENB device sits on the VDD
-* side: on the OUT side it left NG floating at VDD, and an edge could lift NG above VDD.
-XMGP2 NG ENB VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
-XMGP1 OUT OX NG VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
+* Output gate
+* OUT is the NOR of OX and GATE, with no inverter between, because the mirror is turned round so
+* that OX falls as OUT rises. GATE's device sits on the VDD side, so that NG is tied to VDD whenever
+* the gate is open and cannot float above it.
+XMGP2 NG GATE VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
+XMGP1 OUT OX NG VDD sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XMGN1 OUT OX VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMGN2 OUT ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMGN2 OUT GATE VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Wire loads, for a block of about 15 um by 20 um
+* Gate release
+* GATE follows HOLD up at once. After HOLD falls it stays high, on its own capacitance, until OX
+* is high, that is until the latch holds a zero, and XMKN's inverter then keeps it low. OUT's
+* first rise after enable is then a whole edge from the latch. XMRL bleeds GATE down 45 ns to
+* 120 ns after HOLD falls (ss_cold to ss_hot), well past PRBS-7's longest run of ones (17.5 ns), so
+* that a lane idling at a one is released too and GATE has one state when EN is high from the start. PMOS that are off while the macro is disabled, or that must not
+* out-leak XMRL, are 0.5 um long: at 0.15 um each leaks about 0.1 uA at ff, 125 C.
+XMHP HOLDB HOLD VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMHN HOLDB HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRP GATE HOLDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRN1 GATE HOLDB RN VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRN2 RN OX VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ smallest, as it loads OX
+XMRN3 RN GATEB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRL RN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ tens of nA, a long copy of the 10 uA unit
+XMKP GATEB GATE VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMKN GATEB GATE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Wire loads, for a block of about 15 um by 25 um
 COB OB VSS 3.5f   $ 20 um, mirror diode to both PMOS gates and the standing-current sink
-COX OX VSS 3.5f   $ 20 um, mirror output, clamp and output gate
+COX OX VSS 4f     $ 22 um, mirror output, clamp, output gate and the release gate
 CNG NG VSS 2f     $ 10 um, between the stacked PMOS
+CGATE GATE VSS 2f $ 10 um, release gate to the output gate
 
 .ends piadif_out
