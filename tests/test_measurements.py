@@ -118,6 +118,54 @@ def test_enable_fails_without_an_en_edge(ngspice):
         assert figure(output, name) == 999
 
 
+# Common-mode grid and the worse end
+
+def grid(output, label):
+    """The common modes that a grid deck echoed after label, as numbers."""
+    found = re.findall(rf"^\"?{label}: (.*?) ?end\"?\s*$", output, re.MULTILINE)
+    assert len(found) == 1, f"{label} printed {len(found)} times\n{output[-2000:]}"
+    return [float(word) for word in found[0].split()]
+
+
+def steps(low, high, step):
+    return [round(low + step * index, 4) for index in range(round((high - low) / step) + 1)]
+
+
+# At 1.98 V the top end, 1.88 V, lies off both grids and is added to each
+@pytest.mark.parametrize("supply, coarse, fine", [
+    ("1v6", steps(0.1, 1.5, 0.2), steps(0.1, 1.5, 0.05)),
+    ("1v8", steps(0.1, 1.7, 0.2), steps(0.1, 1.7, 0.05)),
+    ("1v98", steps(0.1, 1.7, 0.2) + [1.88], steps(0.1, 1.85, 0.05) + [1.88]),
+])
+def test_grid_runs_from_0v1_to_the_top_end(ngspice, supply, coarse, fine):
+    output = ngspice(f"grid_{supply}.sp")
+    assert grid(output, "coarse") == coarse
+    assert grid(output, "fine") == fine
+
+
+def test_grid_holds_the_hand_over_points_on_the_fine_grid_only(ngspice):
+    output = ngspice("grid_1v8.sp")
+    handover = [0.55, 0.6, 0.65, 0.75, 0.8, 0.85]
+    assert not set(handover) & set(grid(output, "coarse"))
+    assert set(handover) <= set(grid(output, "fine"))
+
+
+def test_grid_is_empty_without_a_usable_step(ngspice):
+    output = ngspice("grid_garbled.sp", missing_allowed=True)
+    assert grid(output, "missing") == []
+    assert grid(output, "zero") == []
+
+
+def test_ends_gives_the_worse_end_in_either_order(ngspice):
+    output = ngspice("ends_known.sp")
+    assert figure(output, "high_worse") == 3
+    assert figure(output, "low_worse") == 5
+
+
+def test_ends_fails_when_no_common_mode_ran(ngspice):
+    assert figure(ngspice("ends_known.sp"), "none_run") == 127
+
+
 # Rails and device stress
 
 def test_rails_finds_the_excursions_and_the_largest_pair(ngspice):
