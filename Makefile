@@ -2,13 +2,15 @@
 
 CONFIG := signoff/piadif.toml
 CORNER ?= tt
-BENCHES := function prbs fast pwd delay spread trip tails enable breakdown trip_grid
+BENCHES := function prbs handover fast pwd delay spread trip tails enable breakdown trip_grid
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGIC ?= magic
 GDS := build/gds/piadif_core.gds
+comma := ,
+space := $(subst ,, )
 
-.PHONY: all patterns tools plot-tools test model model-parameters signoff layout picture plots function $(BENCHES) ss-cold headroom noise mismatch crossings codes grid
+.PHONY: all patterns tools plot-tools test model model-parameters signoff layout picture plots function $(BENCHES) ss-cold headroom noise mismatch crossings codes grid prbs-grid
 
 all: patterns test
 
@@ -55,14 +57,23 @@ layout:
 picture: layout
 	$(KLAYOUT_PYTHON) scripts/layout_png.py $(GDS) doc/piadif_core.png 420
 
+# The configurations sign off side by side. Each prints its log when it ends, and any verdict
+# that exits non-zero fails the target once the others have ended.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: patterns layout
-	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-		signoff run $$config || exit 1; \
-	done
+	@$(MAKE) --no-print-directory -j $(words $(CONFIGS)) --output-sync=target $(CONFIGS:signoff/%.toml=signoff-%)
+
+signoff-%:
+	signoff run signoff/$*.toml
 
 # One bench at one corner, for example: make delay CORNER=ss_cold
 $(BENCHES): patterns layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# PRBS-7 on the whole 50 mV common-mode grid at the five corners, recorded outside CI
+prbs-grid: patterns layout
+	signoff sim $(CONFIG) prbs_grid --corner $(subst $(space),$(comma),$(RECORD_CORNERS)) -j $(JOBS) --out build/prbs_grid
 
 # The slow, cold runs that are recorded outside CI
 ss-cold: patterns layout
