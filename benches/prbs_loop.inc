@@ -1,8 +1,6 @@
 * PRBS-7 at each common mode in $grid, for the control block of a deck on prbs_source.inc.
-* It reads the vector supply and prints the standing current, supply current, delay and errors
-* at each common mode. The errors of the first and last common
-* mode are left in the variables lowend and highend, and the standing current's extremes in
-* standingmin and standingmax.
+* It reads the vector supply. The errors at the first and last common mode are left in the
+* variables lowend and highend, and the standing current's extremes in standingmin and standingmax.
 
 * Constants are set before any analysis to place them in the const plot, which every later plot can read.
 let half = 0.5 * supply
