@@ -1,11 +1,7 @@
 * Piadif trip points: slow differential ramps at the trip common modes
-.include receiver.inc
+.include fixture.inc
 
-* The flip-flop load as the 1.7 fF of its D input. The flip-flop itself took over a quarter of the
-* solver's iterations here, while its clock stands still.
-COUT out 0 1.7f
-
-.param vsup={vdd} amp=1 kdrv=1
+.param vsup={vdd} amp=1 kdrv=1 tbit=2.5n tclock=1
 .csparam top={vsup - 0.1}
 .csparam vhalf={vsup / 2}
 
