@@ -35,3 +35,5 @@ were not kept either. The benches in benches/ measure the design as it is now.
    24-enable-falling
    25-hysteresis-spread
    26-latch-finger-grid
+   28-output-mirror-gain
+   29-gate-release-state
