@@ -25,7 +25,7 @@ XMGN2 OUT GATE VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 p
 
 * Gate release
 * GATE follows HOLD up at once. After HOLD falls it stays high, on its own capacitance, until OX
-* is high, that is until the latch holds a zero, and XMKN's inverter then keeps it low. OUT's
+* is high, that is until the latch holds a zero, and XMRN3 with the inverter then keeps it low. OUT's
 * first rise after enable is then a whole edge from the latch. XMRL bleeds GATE down 44 ns to
 * 131 ns after HOLD falls (ss_cold to ss_hot), well past PRBS-7's longest run of ones (17.5 ns),
 * so that a lane idling at a one is released too and GATE has one state when EN is high from the
