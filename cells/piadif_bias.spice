@@ -57,8 +57,8 @@ XMNB VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=2.9 pd=1
 XMNPF NPF VBN VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XMNPC VBPF VCN NPF VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ cascode, so the line does not follow VBPF from corner to corner
 XMPFC VBPF VCP ZP VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPFD ZP VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=9.45 L=0.35 nf=1 ad=2.7405 as=2.7405 pd=19.48 ps=19.48  $ one finger of the fold sources
-XMPFD2 ZP2 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=10.4 L=0.35 nf=1 ad=3.016 as=3.016 pd=21.38 ps=21.38  $ 1.1 fingers, so the sinks carry 11/12 of the sources
+XMPFD ZP VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=9.45 L=0.5 nf=1 ad=2.7405 as=2.7405 pd=19.48 ps=19.48  $ one finger of the fold sources
+XMPFD2 ZP2 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=10.4 L=0.5 nf=1 ad=3.016 as=3.016 pd=21.38 ps=21.38  $ 1.1 fingers, so the sinks carry 11/12 of the sources
 XMPFC2 VBNF VCP ZP2 VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMNFC VBNF VCN ZN VSS sky130_fd_pr__nfet_01v8 W=3.6 L=0.15 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
 XMNFD ZN VBNF VSS VSS sky130_fd_pr__nfet_01v8 W=7.2 L=1 nf=1 ad=2.088 as=2.088 pd=14.98 ps=14.98  $ one finger of the fold sinks

@@ -6,8 +6,10 @@
 * as large, so both tails can carry the whole I_T for the same large-signal current.
 XMN1 FN1 INP SN1 SN sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5  $ 0.4 uA/um when the tails share; wider adds Cgd kick to the fold nodes
 XMN2 FN2 INN SN2 SN sky130_fd_pr__nfet_01v8 W=100 L=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5  $ sigma(VT) 0.9 mV at this area
-XRS1 SN1 SN sky130_fd_pr__res_generic_po w=1 l=6  $ 289 Ohm, so the NMOS pair meets the PMOS pair near the hand-over
-XRS2 SN2 SN sky130_fd_pr__res_generic_po w=1 l=6
+* The source resistors are 2 um wide, since at 1 um each one's mismatch alone gave up to 1.6 mV of
+* offset sigma at ss, -40 C.
+XRS1 SN1 SN sky130_fd_pr__res_generic_po w=2 l=12.35  $ 306 Ohm at tt, so the NMOS pair meets the PMOS pair near the hand-over
+XRS2 SN2 SN sky130_fd_pr__res_generic_po w=2 l=12.35
 
 * PMOS pair, own n-well tied to SP
 XMP1 FP1 INP SP SP sky130_fd_pr__pfet_01v8 W=200 L=0.15 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4  $ twice the NMOS pair, for about 35 mV less VSG at ss, -40 C

@@ -25,8 +25,8 @@ XMPTR1 FN1 TRK VDD VDD sky130_fd_pr__pfet_01v8 W=72 L=0.5 nf=8 ad=10.44 as=13.05
 XMPTR2 FN2 TRK VDD VDD sky130_fd_pr__pfet_01v8 W=72 L=0.5 nf=8 ad=10.44 as=13.05 pd=74.32 ps=92.9
 
 * Fixed fold sources and PMOS cascodes
-XMPF1 FN1 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=113.4 L=0.35 nf=12 ad=16.443 as=19.1835 pd=116.88 ps=136.36  $ 220 uA, 12 fingers of the line's 18 uA diode; L = 0.35 um at twice the first area, for matching without loading FN too much
-XMPF2 FN2 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=113.4 L=0.35 nf=12 ad=16.443 as=19.1835 pd=116.88 ps=136.36
+XMPF1 FN1 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=113.4 L=0.5 nf=12 ad=16.443 as=19.1835 pd=116.88 ps=136.36  $ 220 uA, 12 fingers of the line's 18 uA diode; L = 0.5 um for matching. Twice the width at L = 0.7 um cost 72 ps at ss_hot in drain capacitance on FN
+XMPF2 FN2 VBPF VDD VDD sky130_fd_pr__pfet_01v8 W=113.4 L=0.5 nf=12 ad=16.443 as=19.1835 pd=116.88 ps=136.36
 XMPC1 HA VCP FN1 VDD sky130_fd_pr__pfet_01v8 W=30 L=0.15 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16  $ up to about 200 uA; two fingers round one drain, since HA costs about 9 ps a femtofarad
 XMPC2 HB VCP FN2 VDD sky130_fd_pr__pfet_01v8 W=30 L=0.15 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
 
@@ -40,13 +40,15 @@ XMNC2 FN2 VCN FP2 VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=2 ad=2.9 as=5.8 pd=
 * The hysteresis is the latch's trip current over the input transconductance, which is highest
 * when cold. Each bleed mirrors the diode XMBL, which carries 20 uA less VBL/RBL, a VGS over a poly
 * resistor that grows when cold and at low res, so the latch keeps more of its standing current
-* where the transconductance is high. The short bleeds sit at HA's 1 V against the diode's 0.72 V,
-* so they carry about 4.3 times the diode (31 uA at tt), and the ratio follows HA's level too.
-XMBA HA VBL VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.25 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 3.2 times the diode's width
-XMBB HB VBL VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.25 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* where the transconductance is high. The bleeds sit at HA's 0.95 V against the diode's 0.69 V,
+* so they carry about 3.8 times the diode (30 uA at tt), and the ratio follows HA's level too.
+* Two fingers at L = 0.35 um round one drain have twice the area of a single 8/0.25 device with
+* less drain on HA. That device's VT mismatch gave 1.9 mV of offset sigma for each bleed.
+XMBA HA VBL VSS VSS sky130_fd_pr__nfet_01v8 W=11.2 L=0.35 nf=2 ad=1.624 as=3.248 pd=11.78 ps=23.56  $ 3.2 times the diode's width
+XMBB HB VBL VSS VSS sky130_fd_pr__nfet_01v8 W=11.2 L=0.35 nf=2 ad=1.624 as=3.248 pd=11.78 ps=23.56
 XMBS VBL VBP VDD VDD sky130_fd_pr__pfet_01v8 W=40 L=0.5 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16  $ two units, 20 uA
-XRBL VBL VSS sky130_fd_pr__res_generic_po w=0.5 l=518  $ 1036 squares, 56 kOhm at tt at this width, 12.8 uA
-XMBL VBL VBL VSS VSS sky130_fd_pr__nfet_01v8 W=2.5 L=0.25 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ short, so the bleeds add little to HA and HB
+XRBL VBL VSS sky130_fd_pr__res_generic_po w=0.5 l=518  $ 1036 squares, 56 kOhm at tt at this width, 12.2 uA
+XMBL VBL VBL VSS VSS sky130_fd_pr__nfet_01v8 W=3.5 L=0.35 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
 
 * Enable clamps
 XMCT TRK EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

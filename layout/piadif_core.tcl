@@ -6,7 +6,7 @@ set nmos_pair {width 10 length 0.15 fingers 10}
 set pmos_pair {width 10 length 0.15 fingers 20}
 set diode {width 1.2 length 0.3 fingers 2}
 set cross {width 1.58 length 0.3 fingers 2}
-set resistor {width 1 length 6}
+set resistor {width 2 length 12.35}
 
 # Routing in um
 set bus_pitch 0.8
