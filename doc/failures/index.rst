@@ -37,3 +37,4 @@ were not kept either. The benches in benches/ measure the design as it is now.
    26-latch-finger-grid
    28-output-mirror-gain
    29-gate-release-state
+   30-offset-tail
