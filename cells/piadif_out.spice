@@ -10,18 +10,18 @@
 XMOB OB HA VSS VSS sky130_fd_pr__nfet_01v8 W=1.2 L=0.3 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ one finger of the latch diode, so W/nf and L follow XMDA
 XMOA OX HB VSS VSS sky130_fd_pr__nfet_01v8 W=4.8 L=0.3 nf=4 ad=0.696 as=0.87 pd=5.96 ps=7.45  $ four such fingers
 XMOK OB VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4.5 L=0.5 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58  $ about 8 uA, so OB recovers before XMOA has to pull OX down
-XMPOB OB OB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ small, since its gate and XMPOA's load OB; L = 0.2 um keeps XMPOA's gain at low OX
-XMPOA OX OB VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=0.2 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16  $ 2.5 times the diode
-XMOXC OX HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds OX at the one state while HOLD is high
+XMPOB OB OB VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=0.2 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ small, since its gate and XMPOA's load OB; L = 0.2 um keeps XMPOA's gain at low OX
+XMPOA OX OB VDD VDD sky130_fd_pr__pfet_01v8 W=3.75 L=0.2 nf=2 ad=0.5438 as=1.0875 pd=4.33 ps=8.66  $ 2.5 times the diode
+XMOXC OX HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds OX at the one state while HOLD is high; smallest, as it loads OX
 
 * Output gate
 * OUT is the NOR of OX and GATE, with no inverter between, because the mirror is turned round so
 * that OX falls as OUT rises. GATE's device sits on the VDD side, so that NG is tied to VDD whenever
 * the gate is open and cannot float above it.
 XMGP2 NG GATE VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
-XMGP1 OUT OX NG VDD sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMGN1 OUT OX VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMGN2 OUT GATE VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMGP1 OUT OX NG VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMGN1 OUT OX VSS VSS sky130_fd_pr__nfet_01v8 W=1.2 L=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMGN2 OUT GATE VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ holds a static level only, so it is small to keep load off OUT
 
 * Gate release
 * GATE follows HOLD up at once. After HOLD falls it stays high, on its own capacitance, until OX

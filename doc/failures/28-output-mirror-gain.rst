@@ -17,9 +17,10 @@ ran on about half a latch-diode current, and the rising output lost most when ho
 diode's recovery is slowest.
 
 **Fix.** XMOA has four fingers of the latch diode's size and the PMOS mirror a gain of 2.5
-(XMPOB 2 um, XMPOA 5 um, both at L = 0.2 um). XMOA's current is bounded by what XMPOA lets
+(XMPOB 1.5 um, XMPOA 3.75 um, both at L = 0.2 um). XMOA's current is bounded by what XMPOA lets
 through, so the extra fingers cost no supply current, only about 4 fF of gate on HB. The NOR's
-OX-side PMOS went from 3 um to 2.5 um. Delay and distortion after the fix are in the README.
+OX-side PMOS went from 3 um to 2 um and its NMOS from 1 um to 1.2 um, and the OX clamp and
+GATE's NMOS in the NOR shrank to take load off OX and OUT. Delay and distortion after the fix are in the README.
 
 These trials failed on the way, each run with the delay and pwd benches on a copy of the cells
 and a 48-bit PRBS-7 deck at tt and CM 1.7 V for the supply current (figures schematic apart from
