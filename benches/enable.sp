@@ -44,6 +44,7 @@ set nets = (
 + xdut.xbias.nr xdut.xbias.s1 xdut.xbias.s2 xdut.xbias.t xdut.xbias.tb xdut.xbias.xn xdut.xbias.yp
 + xdut.xbias.zn xdut.xbias.zp xdut.xcore.sn1 xdut.xcore.sn2 xdut.xfold.rg xdut.xfold.swd
 + xdut.xfold.trk xdut.xfold.vref xdut.xfold.zt xdut.xfold.vbl
++ xdut.xfold.gq xdut.xfold.gsp xdut.xfold.xsp
 + xdut.xbias.zp2 xdut.xout.ng xdut.xout.ob xdut.xout.ox
 + )
 
@@ -73,6 +74,10 @@ set pairs = (
 + xdut.xfold.swd xdut.xfold.vref  xdut.xfold.trk xdut.xfold.zt
 + xdut.ha xdut.xfold.vbl  xdut.hb xdut.xfold.vbl  vss xdut.xfold.vbl
 + vdd xdut.xfold.vbl  xdut.vbp xdut.xfold.vbl
++ xdut.sp xdut.xfold.gsp  vss xdut.xfold.gsp  vdd xdut.xfold.gsp  xdut.enb xdut.xfold.gsp
++ xdut.enb xdut.xfold.gq  vdd xdut.xfold.gq  xdut.xfold.gq xdut.xfold.gsp  xdut.xfold.gq xdut.xfold.xsp
++ xdut.xfold.gsp xdut.xfold.xsp  vdd xdut.xfold.xsp  vss xdut.xfold.xsp  xdut.enb xdut.xfold.xsp
++ xdut.vbt xdut.xfold.xsp  xdut.vbn xdut.xfold.xsp
 * Bias
 + bias0 vss  bias0 xdut.xbias.l1  bias0 xdut.xbias.s1  bias1 vss  bias1 xdut.xbias.l2
 + bias1 xdut.xbias.s2  en vss  en xdut.enb  en xdut.vbp  en xdut.vbpf  en xdut.vcp  en xdut.xbias.l0
@@ -217,7 +222,52 @@ foreach cm $grid
   destroy all
 end
 
-* Worst of the common modes
+* EN rising a quarter, half and three quarters of a bit later at CM 0.9 V, so that HOLD ends at
+* every phase of a bit. Each record stops 20 bits short of the main runs, still about 30 bits
+* after the slowest enable, because the delay is taken over its last 24 bits.
+setplot const
+let lastcentre = 87.5 * bit
+let tstop = lastcentre + 4n
+foreach quarter 1 2 3
+  echo
+  echo Common mode 0.9 V with EN $quarter quarter bits late
+
+  setplot const
+  let enstart = 20n + $quarter * 0.25 * bit
+  let enend = enstart + 0.1n
+  save v(inp) v(inn) v(out) v(en) $nets vdd vss
+  alter vcm dc = 0.9
+  alter vrun dc = 1
+  alter @ven[pwl] = [ 0 0 $&enstart 0 $&enend $&supply ]
+  alter @vclk[pulse] = [ 0 $&supply $&clockstart 50p 50p $&clockhigh $&bit ]
+  tran 5p $&tstop 0 20p
+  let tfinal = tstop
+  .include rails.inc
+  echo "rails at 0.9 V, EN $quarter/4 bit late: $over mV over VDD at $overnet, $under mV under VSS at $undernet, $stress V across $stresspair"
+  if $over gt $worstover
+    set worstover = $over
+  end
+  if $under gt $worstunder
+    set worstunder = $under
+  end
+  if $stress gt $worststress
+    set worststress = $stress
+  end
+  .include enable.inc
+  echo "enable at 0.9 V, EN $quarter/4 bit late: $enable ns, $held bits high while disabled, $spurious zeros read as ones"
+  if $enable gt $worstenable
+    set worstenable = $enable
+  end
+  if $held gt $worstheld
+    set worstheld = $held
+  end
+  if $spurious gt $worstspurious
+    set worstspurious = $spurious
+  end
+  destroy all
+end
+
+* Worst of every run
 echo
 echo "enable_ns = $worstenable"
 echo "held_bits = $worstheld"

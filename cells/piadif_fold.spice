@@ -56,6 +56,25 @@ XMCZ ZT EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.
 XMCB1 FP1 ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ FP1 and FP2 float once VCN and VBNF fall, and went 0.26 V below VSS when EN fell
 XMCB2 FP2 ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* Tail start clamp
+* While the tail's gate falls from VDD and before the tail conducts, its 640/1 overlap and the
+* switch reference falling behind it pull SP, which the disabled macro leaves near VSS, up to
+* 0.23 V under VSS. XMSC holds SP at VSS from EN rising until a small copy of the tail (XMXP)
+* conducts and charges XSP, and is off while EN is low, so EN falling is left as it was.
+XMSC SP GSP VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ SP within 5 mV of VSS under the start kick at ff, 125 C
+XMSP1 GQ XSP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ on the VDD side, so GQ never floats at VSS when ENB falls
+XMSP2 GSP ENB GQ VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ L = 0.5 um, as XMH1P, because at 0.15 um it leaked 0.17 uA with EN low at ff, 125 C
+XMSN1 GSP XSP VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSN2 GSP ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMXP XSP VBT VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74  $ 1/20 of the tail, at its length and VT
+* XSP is held low by XMXN while EN is low and by the keeper XMXR until the copy outgrows it,
+* because the copy's own overlap would pull it 0.14 V under VSS as VBT falls. The keeper mirrors
+* VBN, so it scales with the copy. A keeper gated by GSP outgrew the copy at ff, -40 C, and the
+* enable bench could then judge no bit there.
+XMXN XSP ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, so ENB falling hardly kicks XSP
+XMXR XSP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ a small mirror of VBN, well under the copy's current
+XMXK VSS XSP VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 35 fF against the couplings into XSP
+
 * Start clamp on the switch reference
 * When EN rises, the PMOS tail charges SP and the switch's gate carries VREF up with it, from VDD,
 * faster than XMRS can pull it back. This device sinks that charge once VREF passes about VBP plus

@@ -19,11 +19,11 @@ EN is low, so the pin never floats, but that current comes from the reference an
    * - Enable time (ns)
      - enable_time
      - 200
-     - 95.2
+     - 103.4
      - 111.8
      - 87.4
-     - 110.4
-     - 95.4
+     - 111.7
+     - 96.1
    * - Disabled VDD current (uA)
      - disabled_current
      - 1
@@ -47,31 +47,40 @@ EN is low, so the pin never floats, but that current comes from the reference an
      - 0
      - 0
      - 0
-     - 0
+     - 1
    * - EN falling to OUT low (ns)
      - none
      -
      - 2.03
      - 3.17
-     - 2.92
+     - 2.93
      - 1.51
      - 1.68
    * - EN falling to VDD current under 1 uA (ns)
      - none
      -
-     - 87.7
-     - 105.6
-     - 97.8
-     - 71.6
-     - 97.6
+     - 87.8
+     - 105.8
+     - 98.0
+     - 71.9
+     - 97.7
 
-Each figure is the worst of CM 0.1 V, 0.9 V and VDD - 0.1 V. They come from
+Each figure is the worst of CM 0.1 V, 0.9 V and VDD - 0.1 V, and of the three runs at CM 0.9 V
+with EN moved across a bit (Enable testbench, below). They come from
 `signoff sim signoff/piadif.toml enable --corner C` (or `make enable CORNER=C`) at each corner on
 the final cells, with the drawn and extracted core and the other blocks on their schematics. The
 four rows are the project's own. The 1 uA limit is the architecture's disabled-current budget,
 and 200 ns is the enable time we promise in the datasheet. At ss, -40 C, 1.98 V with high res the
 enable time is 112.6 ns and the disabled current 0.040 uA (`signoff sim signoff/crossings.toml
 enable --corner ss_cold_1v98_high`).
+
+At ff_hot, with EN three quarters of a bit late, one zero was read as a one, so enable_false_ones
+is missed there. The other three phases at ff_hot, and every phase at the other corners and the
+crossing, read no false one, and the enable time at tt (103.4 ns) comes from that phase too. The
+same bench on the fold before the tail start clamp read no false one at ff_hot. We did not look at
+the waveform of that run. It matches case Q7 of the review of the second release, where HOLD ended
+inside a one and OUT's first rise was sampled in the zero after it, and the cure is to end HOLD
+only while the latch holds a zero, in piadif_out.
 
 The PMOS tail's diode has code legs of its own from IREF (piadif_bias), at twice the master
 line's units, so its 5 pF gate comes down with 80 uA at code 2. With the tail on the master line
@@ -119,6 +128,29 @@ macro has settled, enabled or not, so the hold draws no static current. When EN 
 charges T back, HOLD rises, and OUT is low 1.5 ns to 3.2 ns after the edge at the input of the
 buffer that drives EN in the bench.
 
+Before the tail conducts, two things pull SP down from where the disabled macro leaves it, near
+VSS. VBT falls from VDD through the tail's 640/1 gate overlap, and VREF, which XMRS starts to
+pull down as soon as VBN is up, drags SP through the switch's gate over its n-well. Left alone,
+SP went 228 mV under VSS at ff_hot. The tail start clamp in piadif_fold holds SP at VSS instead:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Role
+   * - XMSC
+     - 4/0.15 NMOS from SP to VSS, on from EN rising until the tail conducts
+   * - XMSP1, XMSP2, XMSN1, XMSN2
+     - NOR of ENB and XSP, which drives XMSC's gate (GSP)
+   * - XMXP
+     - 1/20 copy of the tail on VBT, which charges XSP once the tail conducts
+   * - XMXN, XMXR, XMXK
+     - hold XSP low while EN is low (XMXN) and until the copy outgrows a weak keeper (XMXR),
+       with 35 fF of gate against couplings (XMXK)
+
+XMSC is off whenever EN is low, so the disable sequence below is unchanged. Design failures,
+note 27, has the waveforms and the versions that were not kept.
+
 Disabling
 ---------
 
@@ -152,6 +184,14 @@ current is still falling slowly there (0.042 uA at ff_hot 5 us after EN fell, in
 of the deck on the cells without the hold), so the figure is an upper bound. Any measurement
 that fails prints 999.
 
+HOLD ends a fixed time after EN, so with EN at 20 ns it always ends at the same phase of a bit,
+and a release in the middle of a one followed by a zero is never seen there. The bench therefore
+runs EN rising three more times at CM 0.9 V, with the edge 0.625 ns, 1.25 ns and 1.875 ns later (a
+quarter, a half and three quarters of a bit). These records end at 218.75 ns, 20 bits before the
+main ones, which still leaves about 30 bits after the slowest enable for the delay taken over the
+last 24. Every figure that the bench prints is the worst of all nine transients, and each run
+prints its own line.
+
 The measurement include is checked by the project's tests on small decks with a known enable
 time, a wrong last bit and no EN edge.
 
@@ -181,93 +221,93 @@ decks with known excursions, a missing node, an odd pair list and a short transi
    * - Above VDD (mV)
      - over_vdd
      - 300
-     - 58.6
-     - 113.1
-     - 57.1
-     - 48.5
+     - 58.4
+     - 116.9
+     - 55.5
+     - 48.1
      - 76.4
-     - 118.3
+     - 124.8
    * - Below VSS (mV)
      - under_vss
      - 300
-     - 224.0
-     - 176.1
-     - 240.4
-     - 134.9
-     - 227.0
-     - 98.3
+     - 94.0
+     - 116.4
+     - 86.9
+     - 104.5
+     - 97.9
+     - 105.2
    * - Across a device (V)
      - device_stress
      - 1.98
-     - 2.024
-     - 1.776
-     - 1.840
-     - 2.115
-     - 2.207
-     - 2.103
+     - 1.918
+     - 1.717
+     - 1.709
+     - 2.108
+     - 2.110
+     - 2.105
    * - VREF peak, EN rising (V)
      - none
      -
-     - 1.811
-     - 1.617
-     - 1.607
-     - 1.983
-     - 1.992
-     - 2.001
+     - 1.804
+     - 1.602
+     - 1.602
+     - 1.987
+     - 1.989
+     - 1.998
    * - Above VDD, EN rising (mV)
      - none
      -
-     - 58.6
-     - 58.2
-     - 57.1
-     - 48.5
+     - 58.4
+     - 58.4
+     - 55.5
+     - 48.1
      - 76.4
-     - 42.9
+     - 42.1
    * - Below VSS, EN rising (mV)
      - none
      -
-     - 224.0
-     - 176.1
-     - 240.4
-     - 134.9
-     - 227.0
-     - 98.3
+     - 94.0
+     - 116.4
+     - 86.9
+     - 104.5
+     - 97.9
+     - 105.2
    * - Across a device, EN rising (V)
      - none
      -
-     - 2.024
-     - 1.776
-     - 1.840
-     - 2.115
-     - 2.207
-     - 2.103
+     - 1.918
+     - 1.716
+     - 1.709
+     - 2.108
+     - 2.110
+     - 2.102
    * - Above VDD, EN falling (mV)
      - none
      -
-     - 39.5
-     - 113.1
-     - 33.9
-     - 38.5
-     - 28.4
-     - 118.3
+     - 40.2
+     - 116.9
+     - 34.6
+     - 38.7
+     - 28.5
+     - 124.8
    * - Below VSS, EN falling (mV)
      - none
      -
-     - 51.3
-     - 44.6
-     - 46.1
-     - 54.6
-     - 49.6
-     - 54.2
+     - 51.1
+     - 44.7
+     - 45.8
+     - 53.9
+     - 50.2
+     - 53.9
    * - Across a device, EN falling (V)
      - none
      -
-     - 1.850
-     - 1.713
+     - 1.849
+     - 1.717
      - 1.645
-     - 2.032
+     - 2.031
      - 2.030
-     - 2.098
+     - 2.105
 
 The last column is the crossing at ss, -40 C, 1.98 V with high res and cap, from
 `signoff sim signoff/crossings.toml enable --corner ss_cold_1v98_high`, where the three rows and
@@ -278,22 +318,26 @@ read from the lines that the bench prints for each common mode. Before XMCV the 
 VREF peak of 2.941 V at the crossing and 2.645 V at ff_hot, 961 mV and 665 mV above VDD (Design
 failures, note 21).
 
-Every node stays within 240 mV of the rails on both edges, so over_vdd and under_vss are met at
-every corner and at the crossing. device_stress is met at ss_cold and ss_hot and missed at tt,
-ff_cold, ff_hot and the crossing, by up to 0.23 V:
+Every node stays within 125 mV of the rails on both edges, so over_vdd and under_vss are met at
+every corner and at the crossing. device_stress is met at tt, ss_cold and ss_hot and missed at
+ff_cold, ff_hot and the crossing, all at 1.98 V, by up to 0.13 V:
 
-* On EN rising, the PMOS tail's gate falls from VDD before the tail conducts, and its 640/1 gate
-  overlap pulls SP, which floats near VSS at CM 0.1 V while the macro is disabled, 135 mV to
-  240 mV under VSS. VDD to SP then passes 1.98 V at the 1.8 V and 1.98 V corners (2.207 V at
-  ff_hot). The tail at L = 1 um and twice its first width is what the tail sum needs.
-* At 1.98 V the released clamps kick VBN under VSS against VCP over VDD (2.10 V at the crossing).
-* On EN falling, SP is lifted 118 mV above VDD at the crossing, and OUT's and ENB's edges pull
-  FP1, FP2 and OX up to 55 mV under VSS (2.03 V to 2.10 V at the 1.98 V corners).
+* On EN rising, the first drop of VBP, fast because the PMOS gates on it hold little charge near
+  VDD, pushes VBN about 100 mV under VSS through XMPN's overlap once the weak clamp XMCN has let
+  go, while EN's edge and then VBN's rise lift the released VCP up to 55 mV over VDD (2.110 V
+  across XMNCP at ff_hot).
+* On EN falling, OUT's and ENB's edges pull FP1, FP2 and OX up to 54 mV under VSS (2.03 V at
+  ff_cold and ff_hot), and at the crossing SP is lifted 125 mV above VDD (2.105 V against FP1).
+* The EN pin itself dips about 3 mV under VSS as the buffer starts to rise (a copy of the deck at
+  ff_hot, not kept), so at 1.98 V every enable clamp with its gate on EN sees 1.983 V, and no node
+  that a device ties to the opposite rail may pass a rail at all.
 
-The switch reference peaks at 1.98 V to 2.00 V at the 1.98 V corners, within 20 mV of VDD. The
-device_stress rows stand in signoff/pending with these causes. The "Before the hold" section
-below was measured on the first hold timer and the cells of the first release, and was not run
-again.
+On EN rising, SP now stays at VSS while the tail starts (Design failures, note 27). Before the
+tail start clamp it went 135 mV to 240 mV under VSS, and device_stress was 2.024 V at tt, 2.115 V
+at ff_cold, 2.207 V at ff_hot and 2.103 V at the crossing. The switch reference peaks at 1.98 V to
+2.00 V at the 1.98 V corners, within 20 mV of VDD. The device_stress rows stand in signoff/pending
+with these causes. The "Before the hold" section below was measured on the first hold timer and
+the cells of the first release, and was not run again.
 
 Before the hold
 ---------------
@@ -366,7 +410,9 @@ Not run
 -------
 
 The enable bench was not run with mismatch samples, at codes 1 and 3, or at the other four
-crossings. With XMCV, and again with the changes of note 24, it was run at the five corners and
-the 1.98 V crossing only, so the hold's margin at the four crossings above comes from the cells
-before them. The code legs were not checked at codes 0, 1 and 3 after their switches were
-reordered. The enable time at codes other than 2 is not a row, and is above 200 ns at code 0.
+crossings. With XMCV, again with the changes of note 24, and again with the tail start clamp, it
+was run at the five corners and the 1.98 V crossing only, so the hold's margin at the four
+crossings above comes from the cells before them. The code legs were not checked at codes 0, 1 and
+3 after their switches were reordered. The enable time at codes other than 2 is not a row, and is
+above 200 ns at code 0. The tail start clamp was not checked at codes other than 2, where the
+copy's current and the keeper scale together.

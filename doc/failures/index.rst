@@ -35,3 +35,4 @@ were not kept either. The benches in benches/ measure the design as it is now.
    24-enable-falling
    25-hysteresis-spread
    26-latch-finger-grid
+   27-enable-rising-stress
