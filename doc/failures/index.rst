@@ -1,6 +1,5 @@
 Design failures
-===============
-
+========
 Each note records a failure met while designing, its cause and its fix. The figures in the first
 eight come from short ngspice decks run by hand on the schematic of the time, at the corner named,
 and those decks were not kept. The later notes name the bench and the view (schematic or extracted)
@@ -35,6 +34,7 @@ were not kept either. The benches in benches/ measure the design as it is now.
    24-enable-falling
    25-hysteresis-spread
    26-latch-finger-grid
+   27-enable-rising-stress
    28-output-mirror-gain
    29-gate-release-state
    30-offset-tail
