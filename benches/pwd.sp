@@ -31,7 +31,7 @@ foreach cm $ends
   * Reset drops the save list and the altered source, so both are set again.
   save v(out)
   alter vcm dc = $cm
-  tran 5p 102.5n 0 20p
+  tran 5p 102.5n 0 30p
 
   * Pulses after the first four
   * The 40 bits give 39 output edges, so 38 whole pulses. A missing edge leaves k short of 40.
