@@ -220,3 +220,32 @@ def test_stages_fail_every_stage_without_an_input_edge(ngspice):
     output = ngspice("stages_no_input.sp")
     for stage in ("fold", "latch", "ox", "out"):
         assert figure(output, f"rise_{stage}_ps") == 9999
+
+
+# Trip points
+
+def trip_points(output):
+    """The hysteresis and offset that a trip deck printed at each common mode."""
+    found = re.findall(rf"^common mode (\S+) V\s*\nhyst_mv = ({NUMBER})\s*\noffset_mv = ({NUMBER})\s*$",
+                       output, re.MULTILINE)
+    return {float(mode): (float(hysteresis), float(offset)) for mode, hysteresis, offset in found}
+
+
+def test_trip_finds_both_points_at_each_common_mode(ngspice):
+    output = ngspice("trip_known.sp")
+    points = trip_points(output)
+    assert sorted(points) == [0.1, 0.9, 1.7]
+    for mode, offset in ((0.1, 4), (0.9, 0), (1.7, -4)):
+        assert points[mode][0] == pytest.approx(16, abs=0.1)
+        assert points[mode][1] == pytest.approx(offset, abs=0.1)
+    assert figure(output, "hyst_min_mv") == pytest.approx(16, abs=0.1)
+    assert figure(output, "hyst_max_mv") == pytest.approx(16, abs=0.1)
+    assert figure(output, "worst_trip_mv") == pytest.approx(12, abs=0.1)
+
+
+def test_trip_fails_when_no_point_is_found(ngspice):
+    output = ngspice("trip_stuck.sp")
+    assert trip_points(output) == {0.1: (999, 999), 0.9: (999, 999), 1.7: (999, 999)}
+    assert figure(output, "hyst_min_mv") == 0
+    assert figure(output, "hyst_max_mv") == 999
+    assert figure(output, "worst_trip_mv") == 999
