@@ -85,60 +85,164 @@ around each edge the truncation error keeps the steps shorter than either value.
 With the 50 ps step, prbs took 542 s at ff_cold (10 common modes, no errors, delay 1.210 ns to
 1.284 ns) and handover 304 s at ss_cold (6 common modes, no errors, delay 1.417 ns to 1.462 ns).
 
-The trip bench's load
----------------------
+The trip bench
+--------------
 
-The trip benches (trip, trip_grid) never clock the flip-flop that the fixture hangs on OUT, yet at
-ff_cold its nodes took over a quarter of the solver's iterations: 41736 against 29951 in a copy
-without it. The trip benches now include ``benches/receiver.inc``, the source and receiver
-without the flip-flop, and load OUT with 1.7 fF, the capacitance of the flip-flop's D input.
-The other benches include ``benches/fixture.inc`` as before, which adds the flip-flop to
-receiver.inc.
+The trip bench finds both trip points at ten common modes in two transients. The coarse pass
+ramps the input from -50 mV to +50 mV and back at 3 mV a step, and the fine pass ramps through
+windows from 3.5 mV short of each coarse trip point to 3.5 mV past it at 0.1 mV a step. OUT
+carries the flip-flop of ``benches/fixture.inc``, unclocked. A copy of the bench that loaded OUT
+with 1.7 fF, the capacitance of the flip-flop's D input, took 29951 iterations at ff_cold against
+41736 and moved the trip points by up to 0.114 mV, but the specification requires the flip-flop
+as the load, so the benches keep it.
 
-The old and new benches ran at ff_cold with the same seeds
-(``signoff sim signoff/piadif.toml trip --corner ff_cold --samples 3``, the old one on a copy of
-the bench, and without ``--samples`` for the plain run):
+Where the time goes
+~~~~~~~~~~~~~~~~~~~
+
+The numbers below come from ngspice's own counters (``rusage``) on the deck that
+``signoff sim signoff/piadif.toml trip --corner ff_cold`` writes, with the core extracted, run
+again on copies of the bench that were not kept. The iteration counts repeat exactly from run to
+run, while the CPU time of the same deck varied by a third with the load on the machine.
 
 .. list-table::
    :header-rows: 1
 
-   * - Run
-     - Least hysteresis, old / new (mV)
-     - Largest hysteresis, old / new (mV)
-     - Worst trip point, old / new (mV)
-   * - no mismatch
-     - 22.945 / 22.870
-     - 27.313 / 27.267
-     - 13.694 / 13.660
-   * - sample 1
-     - 14.281 / 14.382
-     - 16.915 / 16.880
-     - 9.544 / 9.527
-   * - sample 2
-     - 14.948 / 14.988
-     - 17.572 / 17.515
-     - 19.370 / 19.312
-   * - sample 3
-     - 19.912 / 19.983
-     - 23.855 / 23.947
-     - 12.608 / 12.705
+   * - Deck at ff_cold, no mismatch
+     - Time points
+     - Iterations
+   * - coarse pass
+     - 1619
+     - 19832
+   * - fine pass
+     - 2569
+     - 21197
+   * - coarse pass on ramps that stay inside the hysteresis (no trip)
+     - 857
+     - 1781
 
-Over the ten common modes of these four runs, the hysteresis moved by at most 0.114 mV and the
-offset by at most 0.085 mV, about one step of the fine pass (0.1 mV). The three samples took
-161 s of CPU time on the old bench, and the plain run and three samples 143 s on the new one, so
-a run costs about a third less.
+A time point of a ramp costs about two iterations, and each of the 40 times OUT switches costs
+about 900 iterations and 40 time points. The switching therefore takes nearly nine tenths of the
+run, and the ramps and the settling after each common-mode move about a tenth. Narrower fine
+windows or a shorter settle can save only from that tenth. The coarse trip points lay up to
+1.2 mV from the fine ones on either side (plain run at ff_cold), so the fine windows cannot be
+made narrower than about 1.5 mV each side in any case, which would save about 1700 iterations,
+4% of the run.
 
-Two other changes to the solver were tried on a copy of the bench at ff_cold and not kept.
-``.option itl4=20`` left the iterations exactly as they were (41736), so the rejected steps come
-from the truncation error, not from the iteration limit. The trapezoidal method took 12% fewer
-iterations and moved the hysteresis by up to 0.06 mV, and every other bench integrates with gear.
+Copies tried and not kept
+~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The fine pass spends most of its steps in its windows, which run from 3.5 mV short of each coarse
-trip point to 3.5 mV past it. Windows that end 0.5 mV past it lost the trip point at six of the
-ten common modes of the plain run at ff_cold, and windows that end 1.5 mV past it still lost two
-(CM 0.1 V and 0.8 V) there and some in sample 1, so the windows stay as they were. The cause is
-probably the latch's slow regeneration just past its trip point, which the shorter window cuts
-off before OUT crosses. This was not traced further.
+Every change below was compared with the bench as it stands, trip point by trip point. The
+solver options were set in the control block just before each ``tran``, because the reset in
+``termination.inc`` drops any set before it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Copy of the bench
+     - Iterations at ff_cold
+     - Largest move of a trip point (mV)
+   * - as it stands
+     - 41975
+     - the reference
+   * - ``trtol=20``
+     - 37144
+     - 0.058
+   * - ``abstol=1e-10``
+     - 39095
+     - 0.065
+   * - ``itl4=40``
+     - 41975
+     - 0
+   * - flip-flop clock held high in both passes
+     - 30034
+     - 0.102
+   * - clock held high in the coarse pass only
+     - 34614
+     - 0.065
+   * - as the last, with reltol=1e-2, abstol=1e-10, vntol=1e-5 and trtol=20 in the coarse pass
+     - 32740
+     - 0.094
+
+With its clock held high the flip-flop's master latch stays shut, so OUT switches one inverter
+instead of three nodes. In the coarse pass this changes only where the fine windows are placed,
+and it cuts that pass from 19832 to 12305 iterations. It was run on the plain run and samples 1
+to 3 at ff_cold and ss_cold (``signoff sim signoff/piadif.toml trip -j 1 --corner ff_cold
+--samples 3``, and the same at ss_cold, on the bench and on the copy). At ss_cold it took 21210
+iterations against 24801. Of the 160 trip points, three moved by more than 0.1 mV, the largest
+by 0.129 mV (the up trip of sample 2 at ff_cold, CM 1.0 V), so the copy does not meet the bench's
+own 0.1 mV and was not kept.
+
+A move of this size appears without any change to the circuit. Shifting the fine windows of the
+bench as it stands by 0.05 mV, half a fine step, with nothing else changed, moved the trip points
+of samples 1 and 2 at ff_cold by up to 0.095 mV. The fine pass decides at one of its 0.1 mV steps, and the steps
+fall where the window starts, so any change that moves a coarse trip point moves the fine
+results by up to about a step. A cheaper trip bench therefore needs the agreement between old
+and new benches to allow about 0.13 mV, or a fine pass that is itself finer.
+
+The pwd bench's step
+--------------------
+
+pwd times 38 pulses of a 1010 pattern to the picosecond at CM 0.1 V and VDD - 0.1 V. Its largest
+time step is now 30 ps instead of 20 ps. Both steps, and 50 ps, ran on the bench at the two
+crossings that hold the row (``signoff sim signoff/crossings.toml pwd -j 1 --corner
+ss_hot_1v98_high``, and ``signoff/piadif.toml`` at ff_hot, the longer steps on copies of the bench):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - pwd_ps at CM 0.1 V, 20 / 30 / 50 ps step
+     - pwd_ps at VDD - 0.1 V, 20 / 30 / 50 ps step
+     - CPU a run, 20 / 30 ps step (s)
+   * - ff_hot
+     - 44.09 / 44.85 / 45.10
+     - 22.63 / 23.06 / 24.92
+     - 41.1 / 34.0
+   * - ss_hot_1v98_high
+     - 28.85 / 28.91 / not run
+     - 16.86 / 16.21 / not run
+     - 42.5 / 34.9
+
+The 30 ps step moves pwd_ps by at most 0.76 ps and saves about a sixth of the run. The 50 ps step
+moved it by 2.29 ps, more than the picosecond that pwd resolves, so it is not used.
+
+The tails bench's sweep
+-----------------------
+
+tails reads the currents of both input pairs' tails at CM 0.1 V to VDD - 0.1 V in 10 mV steps.
+Under ``ngbehavior=hsa`` a dc sweep solved each of its 141 points at ss_cold afresh, and the log
+showed dynamic gmin stepping at every one of them, which took 53 s. The bench now ramps the
+common mode at 10 mV/us in a transient, where each point starts from the last, and
+``linearize`` reads the currents back on the same 10 mV grid. At that rate a node of 15 fF that
+follows the common mode draws 0.15 nA, against tails of over 100 uA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tail_ratio, dc sweep
+     - tail_ratio, ramp
+     - CPU a run, dc sweep / ramp (s)
+   * - ss_cold
+     - 0.822271
+     - 0.822400
+     - 52.6 / 5.2
+   * - sf_cold
+     - 0.878983
+     - 0.878752
+     - 16.4 / 4.3
+   * - fs_cold
+     - 0.883508
+     - 0.883341
+     - 14.3 / 5.2
+   * - ff_cold
+     - 0.950975
+     - 0.950717
+     - 84.7 / 5.8
+
+These came from ``signoff sim signoff/piadif.toml tails -j 1 --corner ss_cold`` (and
+``signoff/crossings.toml`` at sf_cold and fs_cold), the dc sweep at fs_cold and ff_cold from its
+deck run again in ngspice. The ratio moves by at most 2.6e-4.
 
 Estimated CI time
 -----------------
@@ -173,14 +277,14 @@ was not measured at every corner, the corner named stands in for the others.
      - ff_cold
    * - pwd
      - 12
-     - 56
-     - 11.2
-     - sf_hot, ss_hot_1v98_high
+     - 34 to 35
+     - 7.0
+     - ff_hot, ss_hot_1v98_high, with the 30 ps step (41 s to 43 s there with 20 ps)
    * - tails
      - 7
-     - 54
-     - 6.3
-     - ss_cold
+     - 4 to 6
+     - 0.7
+     - ss_cold, sf_cold, ff_cold, with the ramp
    * - spread
      - 5
      - 74
@@ -219,7 +323,7 @@ was not measured at every corner, the corner named stands in for the others.
    * - sign-off in all
      -
      -
-     - 164
+     - 154
      -
 
 The trip runs are 155 in piadif (30 samples and a plain run at each corner), 5 for the fault
@@ -229,12 +333,13 @@ by their wall times) and 36 s at ff_cold.
 
 ``make test`` took 138 s of CPU time and 142 s of wall time, before any sign-off starts. A
 schedule of these runs in the order signoff takes the rows, with every run sharing the 8 cores
-equally, gives 22.4 minutes for the three sign-offs side by side (each with its default of one
-worker a core) and 26.8 minutes one after another. Giving piadif 6 workers and the others 2 each
-gave 26.2 minutes, because piadif then leaves cores idle once the small configurations end. With
-``make test`` and the layout, .ci/run comes to about 25 minutes, so the aim of 15 minutes is not
-reached by these changes. The trip bench's 150 locked samples are the largest part, then prbs,
-enable and pwd.
+equally, gave 22.4 minutes for the three sign-offs side by side (each with its default of one
+worker a core) and 26.8 minutes one after another, with pwd at 56 s and tails at 54 s a run.
+Giving piadif 6 workers and the others 2 each gave 26.2 minutes, because piadif then leaves cores
+idle once the small configurations end. The shorter pwd and tails runs take 10 CPU-minutes off
+the total, or about 1.2 minutes of wall time on 8 cores. The schedule was not worked out again,
+so with ``make test`` and the layout .ci/run comes to about 24 minutes, and the aim of 15 minutes
+is not reached. The trip bench's 150 locked samples are the largest part, then prbs and enable.
 
 These per-run times agree with the second release's CI, which gave prbs 797 s to 1132 s a corner
 for 16 common modes with the 20 ps step. The same CI recorded 128 CPU-minutes in all, which is
