@@ -41,11 +41,12 @@ set nets = (
 + xdut.hold xdut.sn xdut.sp xdut.vbt xdut.xbias.t0 xdut.xbias.tn0 xdut.xbias.t1 xdut.xbias.tn1
 + xdut.xbias.ts1 xdut.xbias.t2 xdut.xbias.tn2 xdut.xbias.ts2 xdut.vbn xdut.vbnf xdut.vbp xdut.vbpf xdut.vcn xdut.vcp xdut.xbias.l0
 + xdut.xbias.l1 xdut.xbias.l2 xdut.xbias.nl0 xdut.xbias.nl1 xdut.xbias.nl2 xdut.xbias.npf
-+ xdut.xbias.nr xdut.xbias.s1 xdut.xbias.s2 xdut.xbias.t xdut.xbias.tb xdut.xbias.xn xdut.xbias.yp
++ xdut.xbias.nr xdut.xbias.s1 xdut.xbias.s2 xdut.xbias.t xdut.holdb xdut.xbias.xn xdut.xbias.yp
 + xdut.xbias.zn xdut.xbias.zp xdut.xcore.sn1 xdut.xcore.sn2 xdut.xfold.rg xdut.xfold.swd
 + xdut.xfold.trk xdut.xfold.vref xdut.xfold.zt xdut.xfold.vbl
 + xdut.xfold.gq xdut.xfold.gsp xdut.xfold.xsp
-+ xdut.xbias.zp2 xdut.xout.ng xdut.xout.ob xdut.xout.ox
++ xdut.xbias.zp2 xdut.xout.ng xdut.xout.ob xdut.xout.ox xdut.xout.gate
++ xdut.xout.gateb xdut.xout.rn
 + )
 
 * Terminal nodes of every device, two by two, from the schematics (the extracted core has the
@@ -84,20 +85,20 @@ set pairs = (
 + en xdut.xbias.s1  en xdut.xbias.s2  en xdut.xbias.t  en xdut.xbias.zp  iref vss
 + iref xdut.xbias.l0  iref xdut.xbias.l1  iref xdut.xbias.l2  iref xdut.xbias.nl0
 + iref xdut.xbias.nl1  iref xdut.xbias.nl2  iref xdut.xbias.nr  vdd xdut.enb  vdd xdut.hold
-+ vdd xdut.vbn  vdd xdut.vbnf  vdd xdut.vcn  vdd xdut.xbias.t  vdd xdut.xbias.tb  vdd xdut.xbias.yp
++ vdd xdut.vbn  vdd xdut.vbnf  vdd xdut.vcn  vdd xdut.xbias.t  vdd xdut.holdb  vdd xdut.xbias.yp
 + vdd xdut.xbias.zp  vss xdut.hold  vss xdut.vbpf  vss xdut.vcp  vss xdut.xbias.l0
 + vss xdut.xbias.l1  vss xdut.xbias.l2  vss xdut.xbias.nl0  vss xdut.xbias.nl1  vss xdut.xbias.nl2
 + vss xdut.xbias.npf  vss xdut.xbias.nr  vss xdut.xbias.s1  vss xdut.xbias.s2  vss xdut.xbias.t
-+ vss xdut.xbias.tb  vss xdut.xbias.xn  vss xdut.xbias.zn  xdut.enb xdut.vbn  xdut.enb xdut.vbnf
++ vss xdut.holdb  vss xdut.xbias.xn  vss xdut.xbias.zn  xdut.enb xdut.vbn  xdut.enb xdut.vbnf
 + xdut.enb xdut.vcn  xdut.enb xdut.xbias.npf  xdut.enb xdut.xbias.xn  xdut.enb xdut.xbias.zn
-+ xdut.hold xdut.xbias.tb  xdut.vbn xdut.vbp  xdut.vbn xdut.vcp  xdut.vbn xdut.xbias.npf
++ xdut.hold xdut.holdb  xdut.vbn xdut.vbp  xdut.vbn xdut.vcp  xdut.vbn xdut.xbias.npf
 + xdut.vbn xdut.xbias.t  xdut.vbnf xdut.vbp  xdut.vbnf xdut.vcn  xdut.vbnf xdut.xbias.zn
 + xdut.vbp xdut.vcn  xdut.vbp xdut.xbias.l0  xdut.vbp xdut.xbias.s1  xdut.vbp xdut.xbias.s2
 + xdut.vbpf xdut.vcn  xdut.vbpf xdut.vcp  xdut.vbpf xdut.xbias.npf  xdut.vbpf xdut.xbias.zp
 + xdut.vcn xdut.xbias.npf  xdut.vcn xdut.xbias.xn  xdut.vcn xdut.xbias.zn  xdut.vcp xdut.xbias.yp
 + xdut.vcp xdut.xbias.zp  xdut.xbias.l0 xdut.xbias.nl0  xdut.xbias.l1 xdut.xbias.nl1
 + xdut.xbias.l1 xdut.xbias.s1  xdut.xbias.l2 xdut.xbias.nl2  xdut.xbias.l2 xdut.xbias.s2
-+ xdut.xbias.t xdut.xbias.tb  xdut.vbpf xdut.xbias.zp2  vdd xdut.xbias.zp2  xdut.vbnf xdut.xbias.zp2
++ xdut.xbias.t xdut.holdb  xdut.vbpf xdut.xbias.zp2  vdd xdut.xbias.zp2  xdut.vbnf xdut.xbias.zp2
 + xdut.vcp xdut.xbias.zp2  xdut.vbnf vdd
 + xdut.xbias.t0 iref  xdut.xbias.t0 xdut.xbias.tn0  iref xdut.xbias.tn0  vss xdut.xbias.tn0
 + vss xdut.xbias.t0  xdut.xbias.t1 iref  xdut.xbias.t1 xdut.xbias.tn1  iref xdut.xbias.tn1
@@ -112,7 +113,11 @@ set pairs = (
 + vdd xdut.xout.ob  vdd xdut.xout.ox  vss xdut.xout.ob  vss xdut.xout.ox
 + xdut.hb xdut.xout.ox  xdut.ha xdut.xout.ob  xdut.hold xdut.xout.ng
 + xdut.hold xdut.xout.ox  xdut.vbn xdut.xout.ob  xdut.xout.ng xdut.xout.ox
-+ xdut.xout.ob xdut.xout.ox
++ xdut.xout.ob xdut.xout.ox  xdut.xout.ng xdut.xout.gate  vdd xdut.xout.gate  out xdut.xout.gate
++ vss xdut.xout.gate  xdut.hold xdut.holdb  vdd xdut.holdb  vss xdut.holdb
++ xdut.xout.gate xdut.holdb  xdut.xout.gate xdut.xout.rn  xdut.holdb xdut.xout.rn
++ vss xdut.xout.rn  xdut.xout.ox xdut.xout.rn  xdut.xout.gateb xdut.xout.rn  vss xdut.xout.gateb
++ xdut.vbn xdut.xout.rn  xdut.xout.gate xdut.xout.gateb  vdd xdut.xout.gateb  vdd xdut.xout.rn
 * Termination
 + ct inn  ct inp
 + )

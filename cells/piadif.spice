@@ -2,10 +2,10 @@
 .subckt piadif INP INN CT OUT EN BIAS1 BIAS0 IREF VDD VSS
 
 xterm INP INN CT piadif_term
-xbias IREF EN BIAS0 BIAS1 VBP VBT VBPF VBN VBNF VCP VCN ENB HOLD VDD VSS piadif_bias
+xbias IREF EN BIAS0 BIAS1 VBP VBT VBPF VBN VBNF VCP VCN ENB HOLD HOLDB VDD VSS piadif_bias
 xcore INP INN FN1 FN2 FP1 FP2 SN SP HA HB VSS VDD piadif_core
 xfold SP SN FN1 FN2 FP1 FP2 HA HB VBP VBT VBPF VBN VBNF VCP VCN EN ENB VDD VSS piadif_fold
-xout HA HB VBN HOLD OUT VDD VSS piadif_out
+xout HA HB VBN HOLD HOLDB OUT VDD VSS piadif_out
 
 * Wire loads between blocks; the core's own wiring comes from its extraction
 * The fold is taken to stand beside the core on the side of its straps, with the PMOS tail and
@@ -32,6 +32,7 @@ CSP SP VSS 15f    $ 80 um, core along the 32 fingers of the PMOS tail and the 40
 CSN SN VSS 11f    $ 60 um, core along the 16 fingers of the NMOS tail
 COUT OUT VSS 5f   $ 30 um to the flip-flop
 CHOLD HOLD VSS 10f $ 60 um, bias to the output gate
+CHOLDB HOLDB VSS 10f $ 60 um, beside HOLD
 CVBT VBT VSS 10f  $ 60 um, tail diode in the bias to the tail
 
 .ends piadif

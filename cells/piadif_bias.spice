@@ -1,5 +1,5 @@
 * Piadif bias: self-cascode mirror from IREF, code legs, bias lines and enable
-.subckt piadif_bias IREF EN BIAS0 BIAS1 VBP VBT VBPF VBN VBNF VCP VCN ENB HOLD VDD VSS
+.subckt piadif_bias IREF EN BIAS0 BIAS1 VBP VBT VBPF VBN VBNF VCP VCN ENB HOLD HOLDB VDD VSS
 
 * Enable inverter
 XMENP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -90,9 +90,9 @@ XMCY ZP EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.
 XMTC T EN VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 XMTS T VBN VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ as XMRS, because a narrower copy changed its ratio by 2.4 from corner to corner
 XMTK VSS T VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=6 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16  $ 0.9 pF of gate, which sets the hold time
-XMH1P TB T VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ L = 0.5 um, because at 0.15 um it leaks 0.2 uA at ff, 125 C while disabled
-XMH1N TB T VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMH2P HOLD TB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMH2N HOLD TB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMH1P HOLDB T VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ L = 0.5 um, because at 0.15 um it leaks 0.2 uA at ff, 125 C while disabled
+XMH1N HOLDB T VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMH2P HOLD HOLDB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMH2N HOLD HOLDB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends piadif_bias

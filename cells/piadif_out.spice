@@ -1,5 +1,5 @@
 * Piadif output: mirrors from HA and HB, the output gate and its release
-.subckt piadif_out HA HB VBN HOLD OUT VDD VSS
+.subckt piadif_out HA HB VBN HOLD HOLDB OUT VDD VSS
 
 * Output mirror, OX high when HA is high
 * OX falls through XMOA alone but rises through XMOB and the PMOS mirror, and XMOA must also
@@ -26,17 +26,17 @@ XMGN2 OUT GATE VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.1
 * Gate release
 * GATE follows HOLD up at once. After HOLD falls it stays high, on its own capacitance, until OX
 * is high, that is until the latch holds a zero, and XMRN3 with the inverter then keeps it low. OUT's
-* first rise after enable is then a whole edge from the latch. XMRL bleeds GATE down 44 ns to
-* 131 ns after HOLD falls (ss_cold to ss_hot), well past PRBS-7's longest run of ones (17.5 ns),
+* first rise after enable is then a whole edge from the latch. XMRL bleeds GATE down 100 ns to
+* 160 ns after HOLD falls (ff_cold to ss_hot), well past PRBS-7's longest run of ones (17.5 ns),
 * so that a lane idling at a one is released too and GATE has one state when EN is high from the
-* start. PMOS that are off while the macro is disabled, or that must not out-leak XMRL, are
-* 0.5 um long: at 0.15 um each leaks about 0.1 uA at ff, 125 C.
-XMHP HOLDB HOLD VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMHN HOLDB HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* start. HOLDB comes from the hold timer's first inverter. PMOS that are off while the macro is
+* disabled, or that must not out-leak XMRL, are 0.5 um long: at 0.15 um each leaks about 0.1 uA
+* at ff, 125 C.
 XMRP GATE HOLDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMRN1 GATE HOLDB RN VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMRN2 RN OX VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ smallest, as it loads OX
 XMRN3 RN GATEB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRC RN HOLDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds RN at VDD while disabled, where it would float; to VSS it would open the gate before HOLD falls
 XMRL RN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ tens of nA, a long copy of the 10 uA unit
 XMKP GATEB GATE VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMKN GATEB GATE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

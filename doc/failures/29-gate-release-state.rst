@@ -14,6 +14,12 @@ which state ngspice finds.
 **Fix.** GATE now holds its high state on its own capacitance only, and a long NMOS from the 10 uA
 unit's gate (XMRL, 0.42 um by 16 um) bleeds it down. The low state is kept by an inverter and an
 NMOS in the pull-down. With EN high from the start, the bleed leaves GATE low as the one operating
-point. After EN rises with the lane held at a one, GATE fell 44 ns (ss_cold) to 131 ns (ss_hot)
-after HOLD, far beyond the 17.5 ns of PRBS-7's longest run of ones (a copy of the enable deck
-with the input held high, not kept; at L = 8 um it was 38 ns to 51 ns).
+point. After EN rises with the lane held at a one, GATE fell 100 ns (ff_cold) to 158 ns (ss_hot)
+after HOLD, far beyond the 17.5 ns of PRBS-7's longest run of ones (a deck with EN rising and the
+input held high, at tt and the four extreme corners, not kept; at L = 8 um it was 38 ns to 51 ns).
+
+A first version grounded RN, the node under GATE's pull-down switch, while HOLD was high, because
+it floated there and the enable bench found it 2.33 V over VDD. HOLDB rises a few nanoseconds
+before HOLD falls, so GATE then discharged through that clamp before OX was released, OUT followed
+OX up from its clamped low, and the enable bench read one zero as a one at ff_hot, CM 0.9 V. RN is
+now held at VDD by a PMOS on HOLDB, and no zero is read as a one at any phase of the EN edge.
