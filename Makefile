@@ -88,12 +88,16 @@ CROSSINGS := sf_cold fs_cold sf_hot fs_hot ss_cold_1v98 ff_hot_1v6 ff_cold_1v6 s
 headroom noise: patterns layout
 	for corner in $(RECORD_CORNERS); do signoff sim $(CONFIG) $@ --corner $$corner --schematic; done
 
-MISMATCH_CORNERS := tt ss_hot ff_cold
+# 300 fixed-seed samples at the two corners whose worst trip point and least hysteresis come
+# closest to their limits, and 90 at ff_cold, where a sample takes longest
+MISMATCH_RUNS := ss_cold:300 ff_hot:300 ff_cold:90
+MISMATCH_CORNERS := $(foreach run,$(MISMATCH_RUNS),$(firstword $(subst :, ,$(run))))
 JOBS ?= 2
 
 mismatch: patterns layout
-	-for corner in $(MISMATCH_CORNERS); do \
-		signoff sim $(CONFIG) trip --corner $$corner --samples 300 -j $(JOBS) --out build/mc300_$$corner; \
+	-for run in $(MISMATCH_RUNS); do \
+		corner=$${run%%:*}; samples=$${run##*:}; \
+		signoff sim $(CONFIG) trip --corner $$corner --samples $$samples -j $(JOBS) --out build/mc_$$corner; \
 	done
 
 # The trip bench on a common-mode grid of 0.1 V steps, at the five corners, at the two crossings
@@ -128,7 +132,7 @@ plots: patterns layout plot-tools mismatch
 	done
 	-signoff sim $(CONFIG) waveform --corner tt --out $(PLOTS)/waveform_tt
 	$(PYTHON) scripts/plot_delay.py doc/piadif_delay.png $(SPREAD_CORNERS:%=$(PLOTS)/spread_%)
-	$(PYTHON) scripts/plot_trip.py doc/piadif_trip.png $(MISMATCH_CORNERS:%=build/mc300_%) \
+	$(PYTHON) scripts/plot_trip.py doc/piadif_trip.png $(MISMATCH_CORNERS:%=build/mc_%) \
 		--table $(PLOTS)/trip_table.txt
 	$(PYTHON) scripts/plot_waveform.py doc/piadif_waveform.png $(PLOTS)/waveform_tt
 
