@@ -118,6 +118,7 @@ set pairs = (
 + xdut.xout.gate xdut.holdb  xdut.xout.gate xdut.xout.rn  xdut.holdb xdut.xout.rn
 + vss xdut.xout.rn  xdut.xout.ox xdut.xout.rn  xdut.xout.gateb xdut.xout.rn  vss xdut.xout.gateb
 + xdut.vbn xdut.xout.rn  xdut.xout.gate xdut.xout.gateb  vdd xdut.xout.gateb  vdd xdut.xout.rn
++ xdut.sp vss  xdut.vbnf xdut.vcp
 * Termination
 + ct inn  ct inp
 + )

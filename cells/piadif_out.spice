@@ -12,7 +12,7 @@ XMOA OX HB VSS VSS sky130_fd_pr__nfet_01v8 W=4.8 L=0.3 nf=4 ad=0.696 as=0.87 pd=
 XMOK OB VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4.5 L=0.5 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58  $ about 8 uA, so OB recovers before XMOA has to pull OX down
 XMPOB OB OB VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=0.2 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ small, since its gate and XMPOA's load OB; L = 0.2 um keeps XMPOA's gain at low OX
 XMPOA OX OB VDD VDD sky130_fd_pr__pfet_01v8 W=3.75 L=0.2 nf=2 ad=0.5438 as=1.0875 pd=4.33 ps=8.66  $ 2.5 times the diode
-XMOXC OX HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds OX at the one state while HOLD is high; smallest, as it loads OX
+XMOXC OX HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ pulls OX low during the hold, so that the release waits for the latch; smallest, as it loads OX
 
 * Output gate
 * OUT is the NOR of OX and GATE, with no inverter between, because the mirror is turned round so
@@ -26,9 +26,9 @@ XMGN2 OUT GATE VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.1
 * Gate release
 * GATE follows HOLD up at once. After HOLD falls it stays high, on its own capacitance, until OX
 * is high, that is until the latch holds a zero, and XMRN3 with the inverter then keeps it low. OUT's
-* first rise after enable is then a whole edge from the latch. XMRL bleeds GATE down 100 ns to
-* 160 ns after HOLD falls (ff_cold to ss_hot), well past PRBS-7's longest run of ones (17.5 ns),
-* so that a lane idling at a one is released too and GATE has one state when EN is high from the
+* first rise after enable is then a whole edge from the latch. XMRL bleeds GATE down 49 ns to
+* 60 ns after HOLD falls (ss_cold to ss_hot), well past PRBS-7's longest run of ones (17.5 ns),
+* so that a lane idling at a one is released inside the enable time too and GATE has one state when EN is high from the
 * start. HOLDB comes from the hold timer's first inverter. PMOS that are off while the macro is
 * disabled, or that must not out-leak XMRL, are 0.5 um long: at 0.15 um each leaks about 0.1 uA
 * at ff, 125 C.
@@ -37,7 +37,7 @@ XMRN1 GATE HOLDB RN VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=
 XMRN2 RN OX VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ smallest, as it loads OX
 XMRN3 RN GATEB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMRC RN HOLDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds RN at VDD while disabled, where it would float; to VSS it would open the gate before HOLD falls
-XMRL RN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ tens of nA, a long copy of the 10 uA unit
+XMRL RN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=6 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ tens of nA, a long copy of the 10 uA unit
 XMKP GATEB GATE VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMKN GATEB GATE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
