@@ -25,13 +25,13 @@ XMGN2 OUT GATE VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.1
 
 * Gate release
 * GATE follows HOLD up at once. After HOLD falls it stays high, on its own capacitance, until OX
-* is high, that is until the latch holds a zero, and XMRN3 with the inverter then keeps it low. OUT's
-* first rise after enable is then a whole edge from the latch. XMRL bleeds GATE down 49 ns to
-* 60 ns after HOLD falls (ss_cold to ss_hot), well past PRBS-7's longest run of ones (17.5 ns),
-* so that a lane idling at a one is released inside the enable time too and GATE has one state when EN is high from the
-* start. HOLDB comes from the hold timer's first inverter. PMOS that are off while the macro is
-* disabled, or that must not out-leak XMRL, are 0.5 um long: at 0.15 um each leaks about 0.1 uA
-* at ff, 125 C.
+* is high, that is until the latch holds a zero, and XMRN3 with the inverter then keeps it low.
+* OUT's first rise after enable is then a whole edge from the latch. XMRL bleeds GATE down 49 ns
+* to 60 ns after HOLD falls (ss_cold to ss_hot), well past PRBS-7's longest run of ones (17.5 ns),
+* so that a lane idling at a one is released inside the enable time too, and GATE has one state
+* when EN is high from the start. HOLDB comes from the hold timer's first inverter. PMOS that are
+* off while the macro is disabled, or that must not out-leak XMRL, are 0.5 um long: at 0.15 um
+* each leaks about 0.1 uA at ff, 125 C.
 XMRP GATE HOLDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMRN1 GATE HOLDB RN VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMRN2 RN OX VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ smallest, as it loads OX
