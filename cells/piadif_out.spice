@@ -46,5 +46,7 @@ COB OB VSS 3.5f   $ 20 um, mirror diode to both PMOS gates and the standing-curr
 COX OX VSS 4f     $ 22 um, mirror output, clamp, output gate and the release gate
 CNG NG VSS 2f     $ 10 um, between the stacked PMOS
 CGATE GATE VSS 2f $ 10 um, release gate to the output gate
+CGATEB GATEB VSS 1f $ 5 um, inverter to the keeper
+CRN RN VSS 1f    $ 5 um, along the release gate's pull-down
 
 .ends piadif_out
