@@ -19,77 +19,78 @@ trip bench's common modes, and the pulse-width distortion the worse of the two c
      - PWD (ps)
      - Tail sum
    * - sf, -40 C, 1.6 V, high res and cap
-     - 21.7 to 27.5
-     - 1.155
-     - 67.0
+     - 21.3 to 27.0
+     - 1.037
+     - 80.8
      - 0.879
    * - fs, -40 C, 1.6 V, high res and cap
-     - 21.7 to 28.9
-     - 1.269
-     - 38.3
-     - 0.884
+     - 22.0 to 29.4
+     - 1.151
+     - 34.4
+     - 0.883
    * - sf, 125 C, 1.98 V, low res and cap
-     - 21.2 to 25.0
-     - 1.332
-     - 104.1
-     - 0.969
+     - 24.1 to 28.6
+     - 1.192
+     - 78.9
+     - 0.968
    * - fs, 125 C, 1.98 V, low res and cap
-     - 22.5 to 26.6
-     - 1.445
-     - 78.6
+     - 26.8 to 31.6
+     - 1.287
+     - 24.6
      - 0.967
    * - ss, -40 C, 1.98 V, high res and cap
-     - 22.0 to 33.0
-     - 1.221
-     - 60.9
+     - 22.5 to 33.5
+     - 1.071
+     - 23.6
      - 0.921
    * - ff, 125 C, 1.6 V, low res and cap
-     - 15.7 to 23.7
-     - 1.380
-     - 56.8
+     - 18.9 to 27.7
+     - 1.251
+     - 15.7
      - 0.967
    * - ff, -40 C, 1.6 V, high res and cap
-     - 19.1 to 23.1
-     - 1.169
-     - 51.1
-     - 0.911
+     - 18.9 to 22.9
+     - 1.048
+     - 29.8
+     - 0.910
    * - ss, 125 C, 1.98 V, low res and cap
-     - 26.2 to 29.1
-     - 1.415
-     - 66.5
+     - 30.1 to 33.6
+     - 1.246
+     - 21.1
      - 0.963
    * - ff, -40 C, 1.6 V, low res and cap
-     - 20.0 to 24.5
-     - 1.173
-     - 37.4
+     - 18.8 to 23.2
+     - 1.060
+     - 17.8
      - 0.899
    * - ss, 125 C, 1.98 V, high res and cap
-     - 19.4 to 24.8
-     - 1.444
-     - 107.0
-     - 0.966
+     - 24.8 to 31.0
+     - 1.254
+     - 37.5
+     - 0.965
    * - ff, 125 C, 1.6 V, high res and cap
-     - 12.6 to 17.7
-     - 1.400
-     - 92.3
+     - 17.4 to 23.0
+     - 1.254
+     - 34.1
      - 0.968
    * - ss, -40 C, 1.98 V, low res and cap
-     - 27.3 to 36.2
-     - 1.208
-     - 36.9
+     - 27.0 to 35.8
+     - 1.068
+     - 12.2
      - 0.913
 
 Every row of the specification holds at every crossing, and so does the tail sum. The first
 release gave 9.11 mV of hysteresis at ff, -40 C, 1.6 V with low res and 41.5 mV at ss, 125 C,
 1.98 V with high res; the latch current that follows the transconductance (failure note on the
-hysteresis spread) gives 20.0 mV and 24.8 mV there. The bleed that does it takes its current
-from a VGS over a poly resistor, so the least hysteresis has moved to the hot fast crossings with
-high poly resistance and the largest to the cold slow ones with low: 12.6 mV at ff, 125 C, 1.6 V,
-high res, and 36.3 mV at ss, -40 C, 1.98 V, low res, on a grid of 0.1 V steps (`make grid`; the trip bench gives 12.6 mV and 36.2 mV). Both
-are inside the specification, but the first misses the aim of 17 mV that leaves room for the
-hysteresis floor under mismatch; that floor is judged at the locked corners only, where the least
-nominal hysteresis is 17.2 mV (ff_hot). The tail sum, which missed at sf and fs at -40 C on the
-first release (0.786 and 0.790), now holds there with the longer tails and the wider PMOS pair.
+hysteresis spread) gives 18.8 mV and 24.8 mV there now. The least hysteresis is at the hot fast
+crossings with high poly resistance and the largest at the cold slow ones with low: 17.4 mV at
+ff, 125 C, 1.6 V, high res, and 35.8 mV at ss, -40 C, 1.98 V, low res, both inside the aim of
+17 mV to 36 mV. The second release gave 12.6 mV and 36.2 mV there; the larger bleeds of this
+release (failure note on the offset tail) raised the least hysteresis. The delay is at most
+1.287 ns (fs, 125 C, 1.98 V) and the pulse-width distortion at most 80.8 ps (sf, -40 C, 1.6 V),
+inside this release's margins of 1.30 ns and 100 ps. The tail sum, which missed at sf and fs at
+-40 C on the first release (0.786 and 0.790), holds there with the longer tails and the wider
+PMOS pair.
 
 The pulse-width distortion at ff, -40 C, 1.6 V with low res first gave no value: the transient
 stopped at 99.998 ns with "timestep too small", where the 1010 pattern file ended and its source
@@ -98,5 +99,6 @@ gave 37.4 ps.
 
 signoff/crossings.toml keeps the cases for CI: hysteresis_min at fs, -40 C, 1.6 V, at the ff
 crossings at 1.6 V and at ff, 125 C, 1.6 V with high res; hysteresis_max at ss, 125 C, 1.98 V
-with high res and at ss, -40 C, 1.98 V with low res; tail_sum at sf and fs at -40 C; and the
-enable rows at ss, -40 C, 1.98 V with high res (Enable).
+with high res and at ss, -40 C, 1.98 V with low res; tail_sum at sf and fs at -40 C; delay at fs,
+125 C, 1.98 V, low res and at ss, 125 C, 1.98 V, high res; pwd at sf, 125 C, 1.98 V, low res and
+at ss, 125 C, 1.98 V, high res; and the enable rows at ss, -40 C, 1.98 V with high res (Enable).

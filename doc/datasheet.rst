@@ -105,7 +105,9 @@ supply, because that forces the input's common mode.
 
 **EN.** EN is a 1.8 V CMOS input. With EN low every bias line is clamped off, OUT is held low, and
 the macro draws under a microamp from VDD (IREF apart). After EN rises, OUT stays low until the
-bias lines have settled and then follows the input; see Enable and disable below for the time.
+bias lines have settled and the latch holds a zero, and then follows the input, so its first rise
+is always a whole edge. A lane that idles at a one is released about 50 ns after the hold instead;
+see Enable and disable below for the times.
 
 **Bias code.** BIAS1 and BIAS0 set the bias current to 0.50, 0.75, 1.00 or 1.25 of nominal for
 codes 0 to 3. Code 2 is the default, and every figure of this datasheet is at code 2 unless a table
@@ -356,8 +358,8 @@ Delay breakdown
 
 The breakdown bench times one ±200 mV edge at CM 0.9 V at each stage: where FN1 and FN2 cross,
 where HA and HB cross, where OX passes VDD/2 and where OUT does, each from the input's zero
-crossing (`signoff sim signoff/piadif.toml breakdown --corner C`, extracted, final cells). OUT is
-the NOR of OX and the hold signal, with no inverter between.
+crossing (`signoff sim signoff/piadif.toml breakdown --corner C`, extracted core, final cells).
+OUT is the NOR of OX and the output gate's release signal, with no inverter between.
 
 .. list-table::
    :header-rows: 1
@@ -368,30 +370,35 @@ the NOR of OX and the hold signal, with no inverter between.
      - OX (ps)
      - OUT (ps)
    * - tt, rising
-     - 500
-     - 821
-     - 1179
-     - 1281
+     - 513
+     - 850
+     - 1051
+     - 1141
    * - tt, falling
-     - 497
-     - 813
-     - 1172
-     - 1254
+     - 512
+     - 830
+     - 1081
+     - 1135
    * - ss_hot, rising
-     - 466
-     - 876
-     - 1306
-     - 1423
+     - 481
+     - 917
+     - 1143
+     - 1250
    * - ss_hot, falling
-     - 466
-     - 873
-     - 1274
-     - 1411
+     - 483
+     - 905
+     - 1178
+     - 1265
 
-A third of the delay passes before the fold nodes cross: the NMOS pair, the fold sources, the
-tracking sources and the NMOS cascodes all load FN1 and FN2, whose difference swings about
-±0.19 V. The latch then takes 0.32 ns to 0.41 ns, the output mirror 0.36 ns to
-0.43 ns and the gate 0.08 ns to 0.14 ns. The aim of 1.30 ns at ss_hot is missed by 0.12 ns.
+At ss_hot the fold now takes 481 ps, the latch 422 ps to 436 ps, the output mirror 227 ps to
+273 ps and the gate 87 ps to 107 ps. The second release spent 430 ps in the output mirror, which
+slewed OX with a single latch-diode finger against a PMOS mirror of gain 0.75. XMOA now has four
+fingers and the PMOS mirror a gain of 2.5 (failure note on the output mirror's gain). The wire
+loads on HA and HB are those of the planned routing, 4 fF each to VSS and 1 fF between them, where
+the second release had 9 fF to VSS and no coupling. The fold and the latch together take about
+40 ps more than in the second release: the longer fold sources and the larger bleeds that cut the
+offset cost 10 ps to 30 ps, depending on the corner (failure note on the offset tail), and XMOA's
+four fingers load HB.
 
 Crossings
 ~~~~~~~~~
@@ -400,7 +407,8 @@ The locked corners pair slow devices with a low supply and fast devices with a h
 shortest bench of each block also ran at twelve crossings that the ranges allow, with the poly
 corner varied apart from the FET corner, outside CI (`make crossings`,
 signoff/sweeps/crossings.toml, extracted core, final cells). Every row of the specification holds
-at every crossing:
+at every crossing, and so do the margins of this release, a delay of 1.30 ns and a pulse-width
+distortion of 100 ps:
 
 .. list-table::
    :header-rows: 1
@@ -411,70 +419,72 @@ at every crossing:
      - PWD (ps)
      - Tail sum
    * - sf, -40 C, 1.6 V, high res and cap
-     - 21.7 to 27.5
-     - 1.155
-     - 67.0
+     - 21.3 to 27.0
+     - 1.037
+     - 80.8
      - 0.879
    * - fs, -40 C, 1.6 V, high res and cap
-     - 21.7 to 28.9
-     - 1.269
-     - 38.3
-     - 0.884
+     - 22.0 to 29.4
+     - 1.151
+     - 34.4
+     - 0.883
    * - sf, 125 C, 1.98 V, low res and cap
-     - 21.2 to 25.0
-     - 1.332
-     - 104.1
-     - 0.969
+     - 24.1 to 28.6
+     - 1.192
+     - 78.9
+     - 0.968
    * - fs, 125 C, 1.98 V, low res and cap
-     - 22.5 to 26.6
-     - 1.445
-     - 78.6
+     - 26.8 to 31.6
+     - 1.287
+     - 24.6
      - 0.967
    * - ss, -40 C, 1.98 V, high res and cap
-     - 22.0 to 33.0
-     - 1.221
-     - 60.9
+     - 22.5 to 33.5
+     - 1.071
+     - 23.6
      - 0.921
    * - ff, 125 C, 1.6 V, low res and cap
-     - 15.7 to 23.7
-     - 1.380
-     - 56.8
+     - 18.9 to 27.7
+     - 1.251
+     - 15.7
      - 0.967
    * - ff, -40 C, 1.6 V, high res and cap
-     - 19.1 to 23.1
-     - 1.169
-     - 51.1
-     - 0.911
+     - 18.9 to 22.9
+     - 1.048
+     - 29.8
+     - 0.910
    * - ss, 125 C, 1.98 V, low res and cap
-     - 26.2 to 29.1
-     - 1.415
-     - 66.5
+     - 30.1 to 33.6
+     - 1.246
+     - 21.1
      - 0.963
    * - ff, -40 C, 1.6 V, low res and cap
-     - 20.0 to 24.5
-     - 1.173
-     - 37.4
+     - 18.8 to 23.2
+     - 1.060
+     - 17.8
      - 0.899
    * - ss, 125 C, 1.98 V, high res and cap
-     - 19.4 to 24.8
-     - 1.444
-     - 107.0
-     - 0.966
+     - 24.8 to 31.0
+     - 1.254
+     - 37.5
+     - 0.965
    * - ff, 125 C, 1.6 V, high res and cap
-     - 12.6 to 17.7
-     - 1.400
-     - 92.3
+     - 17.4 to 23.0
+     - 1.254
+     - 34.1
      - 0.968
    * - ss, -40 C, 1.98 V, low res and cap
-     - 27.3 to 36.2
-     - 1.208
-     - 36.9
+     - 27.0 to 35.8
+     - 1.068
+     - 12.2
      - 0.913
 
-The least hysteresis is at fast devices, 125 °C and high poly resistance (12.6 mV) and the largest
-at slow devices, −40 °C and low poly resistance (36.2 mV). signoff/crossings.toml keeps the
-hysteresis at those and at the earlier worst cases, the tail sum at sf and fs at −40 °C, and the
-enable rows at ss, −40 °C, 1.98 V in CI.
+The least hysteresis is at fast devices, 125 °C and high poly resistance (17.4 mV) and the largest
+at slow devices, −40 °C and low poly resistance (35.8 mV), inside the aim of 17 mV to 36 mV that
+leaves room for mismatch. The longest delay is at fs, 125 °C, 1.98 V (1.287 ns). signoff/crossings.toml
+keeps the hysteresis at those and at the earlier worst cases, the tail sum at sf and fs at −40 °C,
+the delay at fs and ss at 125 °C and 1.98 V, the pulse-width distortion at sf and ss there, and
+the enable rows at ss, −40 °C, 1.98 V in CI.
 
 Mismatch
 ~~~~~~~~
@@ -818,13 +828,13 @@ Layout
 ------
 
 Only the input core, piadif_core, is drawn: both input pairs, the NMOS pair's source resistors
-and the four latch devices, 31.7 µm by 95.1 µm (3017 µm²). It is drawn by one Magic script,
+and the four latch devices, 35.7 µm by 101.1 µm (3614 µm²). It is drawn by one Magic script,
 layout/piadif_core.tcl, from the kit's device generators (`make layout`). Both pairs are
 interdigitated in common centroid with dummies at the row ends, the PMOS pair sits in its own
 n-well tied to SP, and the NMOS pair in an isolated p-well over deep n-well tied to SN. It is clean
 in DRC and matches its schematic in LVS, and every row of the sign-off simulates its extraction.
-The other four blocks are not drawn yet. The README's section on the drawn core has the
-floorplan, the matching and the extracted wiring capacitance.
+The other four blocks are not drawn yet. Drawn core in `doc/` has the floorplan, the matching and
+the extracted wiring capacitance.
 
 .. image:: piadif_core.png
 

@@ -458,3 +458,140 @@ between 19.4 mV and 31.9 mV at sf and fs at both temperatures and at the other c
 least hysteresis of the 30 locked samples at ff_cold was 14.9 mV and the worst trip point
 30.1 mV there, the supply current at tt is about 1.13 mA, and no node of the change is
 self-biased: the bleed line is a set current into a diode and a resistor in parallel.
+
+Review of the second release
+----------------------------
+
+The second release met every locked row at the five corners with the core drawn. One reviewer
+who had no part in it read the cells and benches against the plans for drawing the macro and
+adding the failsafe flag, ran the delay bench at ss_hot with each planned change on a scratch
+copy, and ran the delay bench at ten crossings, 300 samples of the trip bench at ss_cold and
+ff_hot and stimulus that the benches do not use. The findings, Q1 to Q9, and what this release did
+with each are below. Figures after the fix come from the drawn and extracted core with the other
+blocks on their schematics, and name their run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 10 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - A failsafe tap of one 15 um finger of XMPC on each fold node takes a third of each side's
+       current from the latch: 1.733 ns at ss_hot; a fifth gives 1.568 ns.
+     - blocks the delay row once the detector lands
+     - The delay was bought first (Q2, Q5, Q8 below): @@DELAY_SSHOT@@ ns at ss_hot and at most
+       @@DELAY_WORST@@ ns over the locked corners and crossings, against a detector budget of
+       40 ps. The detector itself is not built.
+     - open until the failsafe detector lands; its delay bench with and without the detector
+   * - Q2
+     - 5 fF between HA and HB, which the estimated loads left out, took the delay at ss_hot to
+       1.527 ns.
+     - likely miss once drawn
+     - The top level's loads are those of the planned routing: 4 fF from HA and from HB to VSS
+       beside a VSS shield, and 1 fF between them where they leave it. The output mirror is
+       faster (failure note on the output mirror's gain).
+     - delay at every corner and at fs_hot and ss_hot_1v98_high in signoff/crossings.toml
+   * - Q3
+     - A tap's share of FN changes with the latch state by 15 mV to 18 mV of input.
+     - likely miss of the failsafe threshold row
+     - The threshold bench will approach each polarity from both latch states.
+     - open until the failsafe detector lands
+   * - Q4
+     - prbs took 13 to 19 minutes a corner and set CI's wall time.
+     - likely miss of the CI aim
+     - prbs runs the 0.2 V grid and both ends with a largest step of 50 ps (0.85 ps of delay and
+       no error apart from the 20 ps step at ss_cold); the 50 mV points of the hand-over are the
+       handover bench at ss_cold; the three configurations sign off side by side; tails ramps
+       instead of sweeping and pwd steps at 30 ps (CI time and the benches' steps). CI took
+       @@CI_WALL@@ of wall time, against the aim of 15 minutes.
+     - the CI run in the README; the handover row; `make prbs-grid`, recorded
+   * - Q5
+     - The delay at fs, 125 C, 1.98 V, low res (1.4446 ns) and at ss, 125 C, 1.98 V, high res
+       (1.4439 ns) exceeded every locked corner, and no row watched them.
+     - margin, unwatched
+     - Delay rows at both crossings in signoff/crossings.toml: @@DELAY_FSHOT@@ ns and
+       @@DELAY_SSHOTH@@ ns.
+     - delay at fs_hot and ss_hot_1v98_high
+   * - Q6
+     - One sample of 300 at ff_hot kept 4.14 mV of hysteresis.
+     - margin of an own row
+     - Larger bleeds in two fingers (failure note on the offset tail); 300 samples at ff_hot on
+       the final cells keep at least @@HMIN_FFHOT@@ mV, @@UNDER5_FFHOT@@ of them under 5 mV.
+     - hysteresis_floor; `make mismatch`, recorded
+   * - Q7
+     - HOLD ended inside a one at ff_hot and sf at 125 C, 1.98 V, and the late first rise was read
+       in the next zero.
+     - misses an own row
+     - The output gate opens after HOLD only while the latch holds a zero (Enable, Output gate
+       release). The enable bench moves EN across a bit in quarter-bit steps at CM 0.9 V and reads
+       no false one at any phase.
+     - enable_false_ones at every corner and at ss_cold_1v98_high
+   * - Q8
+     - Rise and fall delays at ±100 mV parted by 131 ps at ff_hot, 109 ps at sf, 125 C, 1.98 V and
+       116 ps at ss, 125 C, 1.98 V, high res.
+     - margin
+     - The two paths of the output mirror are balanced by XMOA's four fingers against a PMOS
+       mirror of gain 2.5: pwd at most @@PWD_LOCKED@@ ps at the locked corners and
+       @@PWD_X@@ ps at the two crossings.
+     - pwd at every corner and at sf_hot and ss_hot_1v98_high
+   * - Q9
+     - 300 samples at ss_cold gave a worst trip point of 42.56 mV, offset sigma 6.63 mV.
+     - margin of a locked row at 300 samples
+     - Fold sources at L = 0.5 um, larger bleeds and wider source resistors (failure note on the
+       offset tail): @@TRIP_SSCOLD@@ mV at ss_cold and @@TRIP_FFHOT@@ mV at ff_hot in 300 samples
+       of `make mismatch`.
+     - trip_point; `make mismatch`, recorded
+
+Q1 and Q3 stay open until the failsafe detector is built. The two new circuits of this release,
+the output gate's release and the tail start clamp, implement fixes that the plan already carried
+(Q7, and Enable without over-stress). One reviewer who had no part in them read them and ran short
+decks on a scratch copy (operating points with EN high and low at ff_hot, short EN pulses and a
+supply ramp with EN tied high at tt, a lane idling at a one at every corner) after they were built.
+The findings are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 26 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - A lane held at a one through EN rising was read high only 214 ns to 233 ns after EN,
+       because the bleed that releases the gate took 100 ns to 158 ns after HOLD.
+     - likely miss of the datasheet's enable time for an idle lane
+     - The bleed is 6 um long instead of 16 um: 49 ns to 60 ns after HOLD, and the one is read
+       141 ns to 175 ns after EN (failure note on the output gate's operating point).
+     - a deck with the lane held at a one, recorded in that note
+   * - G2
+     - At bias code 0 the same lane is read 380 ns to 408 ns after EN, because the hold and the
+       bleed both scale with the code.
+     - margin
+     - None beyond G1 (267 ns to 322 ns now); the datasheet gives the figure. No row is held at
+       code 0.
+     - datasheet, Enable and disable
+   * - G3
+     - The start clamp XMSC sees SP 125 mV over VDD at ss, -40 C, 1.98 V when EN falls (2.105 V
+       from SP to VSS), and the enable bench did not check that pair; nor VBNF against VCP
+       (2.035 V at ff_hot).
+     - check gap in a row already open
+     - Both pairs are in the enable bench's list. device_stress stays open at 1.98 V.
+     - device_stress (pending)
+   * - G4
+     - The pending list, the enable note and the datasheet still described the output gate
+       before the release; XMOXC's comment claimed more than it does.
+     - wrong claim
+     - Corrected.
+     -
+
+What held: with EN high the gate has its one low operating point at ff_hot, the clamp is off, and
+OUT is right at a one and at a zero; with EN low the disabled current is 0.277 uA at ff_hot; EN
+pulses of 2 ns and 20 ns under PRBS-7 at ff_hot read no false one; the keeper of the start clamp
+carries about an eighth of the tail copy's current at every code, which no mismatch of its small
+devices can upset.
