@@ -605,9 +605,9 @@ tail's own line: two are always on, BIAS0 adds one and BIAS1 adds two. Every cur
 but the latch bleed's VGS over its resistor scales with the code, and the delay grows as the
 current falls. The table gives the worst delay of the four edges at ±100 mV at CM 0.1 V and
 VDD − 0.1 V, and the supply current at the worse common-mode end under PRBS-7 at 400 Mb/s, from
-`make codes` (`signoff sim signoff/piadif.toml codes --corner C`, extracted core) on the cells of
-the first release; it was not run on the final cells, whose tail line and bleed changed. The ff
-corners were not run.
+`make codes` (`signoff sim signoff/piadif.toml codes --corner C`, extracted core, final cells)
+at tt and ss_cold. The run at ss_hot was stopped to leave the machine to the mismatch records, and
+the ff corners were not run.
 
 .. list-table::
    :header-rows: 1
@@ -616,49 +616,41 @@ corners were not run.
      - Bias
      - Delay tt (ns)
      - Delay ss_cold (ns)
-     - Delay ss_hot (ns)
      - Supply tt (mA)
      - Supply ss_cold (mA)
-     - Supply ss_hot (mA)
    * - 0 (0, 0)
      - 0.50
-     - 2.504
-     - 2.853
-     - 2.981
-     - 0.541
-     - 0.469
-     - 0.546
+     - 2.482
+     - 2.387
+     - 0.619
+     - 0.544
    * - 1 (0, 1)
      - 0.75
-     - 1.849
-     - 2.081
-     - 2.205
-     - 0.793
-     - 0.695
-     - 0.805
+     - 1.737
+     - 1.643
+     - 0.913
+     - 0.820
    * - 2 (1, 0), default
      - 1.00
-     - 1.551
-     - 1.680
-     - 1.889
-     - 1.072
-     - 0.967
-     - 1.089
+     - 1.364
+     - 1.327
+     - 1.225
+     - 1.129
    * - 3 (1, 1)
      - 1.25
-     - 1.400
-     - 1.505
-     - 1.746
-     - 1.328
-     - 1.199
-     - 1.350
+     - 1.147
+     - 1.171
+     - 1.521
+     - 1.407
 
 We count a code as holding 400 Mb/s when its worst delay at ±100 mV stays under 2.0 ns, the bit
-less 0.5 ns for the delay spread and the flip-flop. Codes 2 and 3 hold 400 Mb/s at tt, ss_cold
-and ss_hot. Code 1 holds it at tt only, and code 0 at none of them. The same runs count no bit
-errors at any code, but they sample each bit after the delay that they measured, so a design at
-code 0 or 1 must place its sampling point by the longer delay, or run slower. Bias codes in `doc/`
-has each edge.
+less 0.5 ns for the delay spread and the flip-flop. Codes 1, 2 and 3 hold 400 Mb/s at tt and
+ss_cold, and code 0 at neither. The same runs count no bit errors at any code, but they sample
+each bit after the delay that they measured, so a design at code 0 must place its sampling point
+by the longer delay, or run slower. At code 0 the output hold and the gate's release bleed both
+scale with the code, so a lane idling at a one is read 267 ns to 322 ns after EN (ss_hot, ff_hot
+and ss_cold, a deck with the lane held at a one, not kept). Bias codes in `doc/` has each edge of
+the first release.
 
 Curves
 ------
@@ -670,11 +662,11 @@ schematics.
 .. image:: piadif_delay.png
 
 Delay of single ±200 mV edges against input common mode at 1.6 V, 1.8 V and 1.98 V, rising
-(solid) and falling (dashed), from the spread bench at tt, ss_cold and ff_hot
-(the spread runs of the CI run of this release, scripts/plot_delay.py). The delay runs from
-1.104 ns to 1.313 ns at tt (209 ps of spread), 1.102 ns to 1.286 ns at ss_cold (184 ps) and
-1.124 ns to 1.391 ns at ff_hot (267 ps). The bump between 0.5 V and 0.9 V is the
-hand-over of the tail from the PMOS pair to the NMOS pair.
+(solid) and falling (dashed), from the spread bench at tt, ss_cold and ff_hot on the final cells
+(`signoff sim signoff/piadif.toml spread --corner C`, scripts/plot_delay.py). The delay runs from
+0.984 ns to 1.179 ns at tt (195 ps of spread), 0.971 ns to 1.143 ns at ss_cold (171 ps) and
+1.014 ns to 1.264 ns at ff_hot (250 ps). The step between 0.9 V and 1.5 V is the hand-over of the
+tail from the PMOS pair to the NMOS pair.
 
 .. image:: piadif_trip.png
 
@@ -686,7 +678,7 @@ a band of ±3 sigma and the least and largest sample: 300 samples at ss_hot and 
 .. image:: piadif_waveform.png
 
 INP − INN and OUT for 30 bits of PRBS-7 at 400 Mb/s, ±100 mV at the pins and CM 0.9 V, at tt,
-from the waveform bench (`signoff sim signoff/piadif.toml waveform --corner tt`,
+from the waveform bench on the final cells (`signoff sim signoff/piadif.toml waveform --corner tt`,
 scripts/plot_waveform.py). The same run counts no bit errors in the 127 bits of the cycle.
 
 Behavioural model
