@@ -4,15 +4,16 @@ Piadif LVDS receiver
 Piadif is an LVDS receiver hard macro for SKY130. It takes a differential input of ±100 mV or more
 at 400 Mb/s, at any common mode from 0.1 V to VDD − 0.1 V, and gives a CMOS output that drives
 one sky130_fd_sc_hd flip-flop. It works from 1.6 V to 1.98 V and from −40 °C to 125 °C, takes
-about 1.2 mA at 1.8 V, and has about 25 mV of hysteresis at tt, 12.6 mV to 36.3 mV over every
-process, poly corner, supply and temperature, so a slow or idle input does not chatter.
+about 1.2 mA at 1.8 V, and has about 24 mV to 28 mV of hysteresis at tt, 17.4 mV to 35.8 mV over
+every process, poly corner, supply and temperature, so a slow or idle input does not chatter.
 
 An NMOS and a PMOS input pair work side by side, so one of them always has headroom. A tail
 switch hands the tail current to the NMOS pair as the common mode rises. Both pairs are folded
 into two latch nodes, HA and HB, where a diode and cross-coupled load gives the hysteresis. The
 fold sources carry a copy of the switched NMOS tail, so the standing current in the latch stays
 flat over common mode, and a bleed on each latch node, smallest when cold and at low poly
-resistance, makes the latch's trip current follow the pairs' transconductance over the corners. An output mirror and a gate make the CMOS output.
+resistance, makes the latch's trip current follow the pairs' transconductance over the corners.
+An output mirror and a NOR gate make the CMOS output.
 A 100 Ω centre-tapped poly termination and a cascoded bias mirror with a 2-bit code complete the
 macro.
 
@@ -129,9 +130,9 @@ Every figure names where it comes from:
 - **schematic**: every block on its schematic, core included (`--schematic`).
 - **model**: the real-number model of the Behavioural model section.
 
-The results table comes from one whole run of the project's CI, `.ci/run` in a fresh clone, which
-runs `make test` and then `signoff run` on signoff/piadif.toml, signoff/piadif_core.toml and
-signoff/crossings.toml at the five corners below. The trip rows use 30 fixed-seed mismatch
+The results table comes from one whole run of the project's CI, `.ci/run` in a fresh clone of this
+release, which runs `make test` and then `signoff run` on signoff/piadif.toml,
+signoff/piadif_core.toml and signoff/crossings.toml at the five corners below. The trip rows use 30 fixed-seed mismatch
 samples at each corner. Delays are at ±200 mV, the other rows at ±100 mV.
 
 .. list-table::
@@ -180,118 +181,127 @@ samples at each corner. Delays are at ±200 mV, the other rows at ±100 mV.
      - ff_hot
      - Source
      - Status
-   * - Bit errors, PRBS-7 at 400 Mb/s, CM 0.1 V to VDD − 0.1 V (bits)
+   * - Bit errors, PRBS-7 at 400 Mb/s, CM 0.1 V to VDD − 0.1 V in 0.2 V steps (bits)
      - 0
      - 0
      - 0
      - 0
      - 0
      - 0
+     - extracted
+     - met
+   * - Bit errors at the hand-over points, CM 0.55 V to 0.85 V (bits, own row)
+     - 0
+     - 
+     - 0
+     - 
+     - 
+     - 
      - extracted
      - met
    * - Bit errors from EN rising, PRBS-7, CM 0.9 V (bits)
      - 0
      - 0
-     -
-     -
-     -
-     -
+     - 
+     - 
+     - 
+     - 
      - extracted
      - met
    * - Propagation delay, ±200 mV, CM 0.9 V (ns)
      - ≤ 1.5
-     - 1.281
-     - 1.251
-     - 1.423
-     - 1.147
-     - 1.382
+     - 1.140
+     - 1.096
+     - 1.265
+     - 1.032
+     - 1.230
      - extracted
      - met
    * - Delay spread over CM and supply (ps)
      - ≤ 350
-     - 209
-     - 184
-     - 214
+     - 195
+     - 171
      - 204
-     - 267
+     - 190
+     - 250
      - extracted
      - met
    * - Pulse-width distortion, 1010, worse CM end (ps)
      - ≤ 150
-     - 52
-     - 52
-     - 62
-     - 62
-     - 126
+     - 21
+     - 22
+     - 12
+     - 35
+     - 58
      - extracted
      - met
    * - Hysteresis over the trip common modes (mV)
      - 10 to 40
-     - 22.2 to 26.6
-     - 23.8 to 35.1
-     - 20.1 to 23.9
-     - 23.0 to 27.4
-     - 17.0 to 23.4
+     - 23.6 to 28.5
+     - 24.2 to 35.5
+     - 25.3 to 30.0
+     - 22.7 to 27.2
+     - 20.9 to 27.6
      - extracted
      - met
    * - Worst trip point, largest of 30 samples (mV)
      - ≤ 45
-     - 26.6
-     - 31.4
-     - 26.5
-     - 25.8
-     - 27.8
+     - 27.5
+     - 30.6
+     - 28.1
+     - 27.2
+     - 24.1
      - extracted
      - met
    * - Supply current, PRBS-7, worst CM (mA)
      - ≤ 1.4
-     - 1.217
-     -
-     -
-     -
-     -
+     - 1.225
+     - 
+     - 
+     - 
+     - 
      - extracted
      - met
    * - Model delay against the transistors, ±100 mV (%)
      - ≤ 15
-     - 1.31
-     -
-     -
-     -
-     -
+     - 1.14
+     - 
+     - 
+     - 
+     - 
      - model against extracted
      - met
    * - Bit errors at 600 Mb/s, CM ends (stretch, bits)
      - 0
      - 0
-     -
-     -
-     -
-     -
+     - 
+     - 
+     - 
+     - 
      - extracted
      - met
    * - Core hysteresis, piadif_core alone (mV)
      - ≥ 10
-     - 22.2
-     - 23.9
-     - 20.0
-     - 22.9
-     - 17.2
+     - 23.6
+     - 24.2
+     - 25.3
+     - 22.6
+     - 20.9
      - extracted
      - met
    * - Least hysteresis of any of 30 samples (mV, own row)
      - ≥ 5
-     - 11.5
-     - 12.3
-     - 9.1
-     - 12.4
-     - 6.8
+     - 12.1
+     - 12.2
+     - 13.4
+     - 10.5
+     - 8.4
      - extracted
      - met
    * - Tail sum, least over largest over CM (own row)
      - ≥ 0.8
      - 0.945
-     - 0.822
+     - 0.823
      - 0.945
      - 0.951
      - 0.968
@@ -299,20 +309,20 @@ samples at each corner. Delays are at ±200 mV, the other rows at ±100 mV.
      - met
    * - Enable time (ns, own row)
      - ≤ 200
-     - 95.2
-     - 111.8
-     - 87.4
-     - 110.4
+     - 105.2
+     - 124.3
+     - 93.0
+     - 112.9
      - 95.4
      - extracted
      - met
    * - Disabled VDD current (µA, own row)
      - ≤ 1
-     - 0.041
-     - 0.038
-     - 0.054
-     - 0.037
-     - 0.326
+     - 0.043
+     - 0.039
+     - 0.056
+     - 0.039
+     - 0.318
      - extracted
      - met
    * - Bits read high with EN low, zeros read as ones after EN rises (own rows)
@@ -326,32 +336,38 @@ samples at each corner. Delays are at ±200 mV, the other rows at ±100 mV.
      - met
    * - Largest excursion above VDD, below VSS on EN edges (mV, own rows)
      - ≤ 300
-     - 59, 224
-     - 113, 176
-     - 57, 240
-     - 48, 135
-     - 76, 227
+     - 66, 88
+     - 99, 123
+     - 63, 80
+     - 74, 105
+     - 78, 91
      - extracted
      - met
    * - Largest voltage across a device on EN edges (V, own row)
      - ≤ 1.98
-     - 2.024
-     - 1.776
-     - 1.840
-     - 2.115
-     - 2.207
+     - 1.911
+     - 1.723
+     - 1.703
+     - 2.101
+     - 2.103
      - extracted
-     - missed at tt, ff_cold, ff_hot
+     - missed at ff_cold, ff_hot
 
 The bit-error rows count at each bit centre after the measured delay. The worst trip point and the
 least hysteresis of a sample are over the 30 locked mismatch samples at each corner, and every
 other row is without mismatch. The model row compares the model in Icarus with the extracted
 transistors at tt. The planted faults were all caught in the same run: the tracking fold sources
 mirrored 1:1 take hysteresis_min to 0 mV, the output mirror's missing standing current takes the
-pulse-width distortion to 220 ps at ss_hot, and one PMOS finger on the wrong drain fails LVS. The
-run took 76.6 minutes of wall time and 327 CPU-minutes on 8 cores, with other simulations running
+pulse-width distortion to 176.9 ps at ss_hot, and one PMOS finger on the wrong drain fails LVS. The
+run took 22.8 minutes of wall time and 158.7 CPU-minutes on 8 cores with no other simulation
 beside it, and ended with SIGNOFF PASS for piadif_core and SIGNOFF OPEN for piadif and the
 crossings, whose open item is the own row device_stress (Open items).
+
+PRBS-7 on the whole 50 mV common-mode grid, 29 to 37 common modes a corner, gave no error at any
+of the five corners (`make prbs-grid`, extracted core, final cells but for the output gate's
+release bleed, which was 16 µm long; EN is high throughout, where that gate is static). The delay
+at ±100 mV there runs from 1.108 ns (ff_cold) to 1.574 ns (ss_hot), and the supply current at tt
+from 0.878 mA to 1.225 mA over the grid.
 
 Delay breakdown
 ~~~~~~~~~~~~~~~
@@ -490,11 +506,12 @@ Mismatch
 ~~~~~~~~
 
 The kit's models give the FETs VT mismatch and the poly resistors a relative mismatch. The trip
-bench ran with 300 fixed-seed samples at ss_hot and 90 at ff_cold, outside CI (`signoff sim
-signoff/piadif.toml trip --corner C --samples N`, extracted core, final cells, no trim); the
-300-sample run at tt of `make mismatch` was not made again, and ff_cold got 90 samples because
-each takes about a minute there. The offset and hysteresis rows are over every trip common mode
-of every sample.
+bench ran with 300 fixed-seed samples at ss_cold and ff_hot, where the worst trip point and the
+least hysteresis came closest to their limits, and 90 at ff_cold, where a sample takes longest,
+outside CI (`make mismatch`, that is `signoff sim signoff/piadif.toml trip --corner C --samples N`,
+extracted core, no trim). The cells were the final ones but for the output gate's release bleed,
+which was 16 µm long, and two wire loads inside that gate; the trip bench holds EN high, where the
+gate is static. The offset and hysteresis rows are over every trip common mode of every sample.
 
 .. list-table::
    :header-rows: 1
@@ -505,57 +522,79 @@ of every sample.
      - Sigma
      - Least
      - Largest
-   * - ss_hot
+   * - ss_cold
      - Offset
-     - −0.55
-     - 6.43
-     - −21.13
-     - 17.98
-   * - ss_hot
+     - −0.25
+     - 5.44
+     - −16.46
+     - 13.69
+   * - ss_cold
      - Hysteresis
-     - 22.08
-     - 5.66
-     - 8.10
-     - 44.30
-   * - ss_hot
+     - 31.76
+     - 7.03
+     - 12.40
+     - 55.26
+   * - ss_cold
      - Worst trip point of a part
-     - 18.30
-     - 5.26
-     - 7.97
-     - 38.07
+     - 22.42
+     - 4.66
+     - 10.35
+     - 38.22
+   * - ff_hot
+     - Offset
+     - −0.28
+     - 5.20
+     - −16.25
+     - 14.18
+   * - ff_hot
+     - Hysteresis
+     - 25.76
+     - 6.04
+     - 7.98
+     - 44.78
+   * - ff_hot
+     - Worst trip point of a part
+     - 18.56
+     - 4.27
+     - 7.64
+     - 33.21
    * - ff_cold
      - Offset
-     - −0.19
-     - 5.99
-     - −18.93
-     - 16.08
+     - −0.09
+     - 4.95
+     - −15.70
+     - 15.00
    * - ff_cold
      - Hysteresis
-     - 25.63
-     - 5.47
-     - 12.42
-     - 46.01
+     - 24.97
+     - 5.71
+     - 10.48
+     - 41.19
    * - ff_cold
      - Worst trip point of a part
-     - 19.83
-     - 5.34
-     - 9.55
-     - 36.45
+     - 18.63
+     - 4.98
+     - 7.72
+     - 31.07
 
-The offset sigma is about 5.5 mV up to CM 0.9 V and 7.3 mV to 7.4 mV at the top common mode,
-where the NMOS pair alone works. No part has a worst trip point over 45 mV (2 of 300 are over
-35 mV at ss_hot, 1 of 90 at ff_cold). Every part keeps at least 8.1 mV of hysteresis at ss_hot and
-12.4 mV at ff_cold. In the 30 locked samples of CI the least is 6.8 mV, at ff_hot.
+No part has a worst trip point over 40 mV: the largest is 38.22 mV at ss_cold (sample 158),
+33.21 mV at ff_hot and 31.07 mV at ff_cold, against 42.56 mV at ss_cold on the second release.
+The offset sigma fell from 6.63 mV to 5.44 mV at ss_cold and from 6.27 mV to 5.20 mV at ff_hot, with
+the fold sources, bleeds and source resistors of the failure note on the offset tail. Every part
+keeps at least 12.40 mV of hysteresis at ss_cold, 7.98 mV at ff_hot and 10.48 mV at ff_cold, and
+no sample of the 690 has less than 5 mV (one of 300 had 4.14 mV at ff_hot before).
 
 Enable and disable
 ~~~~~~~~~~~~~~~~~~
 
-With EN low every bias line is clamped off, OUT is low, and the macro draws 0.015 µA to 0.072 µA
-from VDD (IREF apart). When EN rises, the bias lines settle in about 50 ns, but the reference of the
-tail switch is kicked above VDD by the PMOS tail's start and takes up to about 95 ns to come back.
-Until then the receiver reads the wrong polarity. An output hold in piadif_bias, a copy of the
-current that restores that reference discharging 0.9 pF, keeps OUT low until the tails have
-settled, so OUT is low or right from EN rising on, and never reads a zero as a one.
+With EN low every bias line is clamped off, OUT is low, and the macro draws 0.04 µA to 0.32 µA
+from VDD (IREF apart). When EN rises, the bias lines settle in about 50 ns, but the reference of
+the tail switch is kicked above VDD by the PMOS tail's start and takes up to about 95 ns to come
+back. Until then the receiver reads the wrong polarity. An output hold in piadif_bias, a copy of
+the current that restores that reference discharging 0.9 pF, keeps OUT low until the tails have
+settled. The output gate then opens only when the latch holds a zero, so OUT's first rise is a
+whole edge, and no zero is read as a one at any phase of the EN edge. A lane that idles at a one
+is released by a bleed instead, 49 ns to 60 ns after the hold ends.
 
 .. list-table::
    :header-rows: 1
@@ -569,33 +608,41 @@ settled, so OUT is low or right from EN rising on, and never reads a zero as a o
      - ff_hot
    * - EN rising to the first bit from which every bit is right (ns)
      - 200
-     - 113.7
-     - 131.2
-     - 96.2
-     - 126.2
-     - 106.2
+     - 105.2
+     - 124.3
+     - 93.0
+     - 112.9
+     - 95.4
    * - VDD current with EN low, 0.9 µs to 1 µs after EN falls (µA)
      - 1
-     - 0.034
-     - 0.015
-     - 0.034
-     - 0.034
-     - 0.072
+     - 0.043
+     - 0.039
+     - 0.056
+     - 0.039
+     - 0.318
    * - EN falling to OUT low (ns)
      -
-     - 1.29
-     - 2.04
-     - 1.78
-     - 1.00
-     - 1.12
+     - 2.90
+     - 4.56
+     - 4.20
+     - 2.11
+     - 2.34
+   * - EN rising to a one read from a lane held at a one (ns)
+     -
+     -
+     - 175
+     -
+     -
+     - 141
 
-Each figure is the worst of CM 0.1 V, 0.9 V and VDD − 0.1 V under PRBS-7 at 400 Mb/s, ±100 mV.
-The first two rows come from the CI run (enable bench, extracted core), the third from
-`signoff sim signoff/piadif.toml enable --corner C` on the same cells. The enable bench also
-holds that no bit reads high while EN is low and that no zero reads as a one after EN rises, at
-every corner, and it ran at four crossing corners outside CI with the same result (96.2 ns to
-131.2 ns). At bias code 0 the enable time is longer: a copy of the bench at code 0, run once and
-not kept, gave 223.7 ns at tt and 243.7 ns at ss_cold. Enable in `doc/` has the details.
+Each figure of the first three rows is the worst of CM 0.1 V, 0.9 V and VDD − 0.1 V, and of EN
+moved across a bit in quarter-bit steps at CM 0.9 V, under PRBS-7 at 400 Mb/s, ±100 mV, from the
+CI run (enable bench, extracted core). The bench also holds that no bit reads high while EN is low
+and that no zero reads as a one after EN rises, at every corner and at ss, −40 °C, 1.98 V, high
+res (125.1 ns there). OUT falls 2.1 ns to 4.6 ns after EN, where it took 1.5 ns to 3.2 ns before
+the output gate waited for HOLDB. The last row comes from a deck with the lane held at a one, at
+ss_cold, ss_hot (142 ns) and ff_hot, not kept. At bias code 0 the hold and the bleed are slower:
+that lane is read 267 ns to 322 ns after EN. Enable in `doc/` has the details.
 
 Bias codes
 ~~~~~~~~~~
@@ -671,9 +718,8 @@ tail from the PMOS pair to the NMOS pair.
 .. image:: piadif_trip.png
 
 Hysteresis and offset at the trip common modes over fixed-seed mismatch samples, with the mean,
-a band of ±3 sigma and the least and largest sample: 300 samples at ss_hot and 90 at ff_cold
-(`signoff sim signoff/piadif.toml trip --corner C --samples N`, scripts/plot_trip.py). The
-300-sample run at tt of `make mismatch` was not made again on the final cells.
+a band of ±3 sigma and the least and largest sample: 300 samples at ss_cold and ff_hot and 90 at
+ff_cold (`make mismatch`, scripts/plot_trip.py).
 
 .. image:: piadif_waveform.png
 
@@ -836,26 +882,22 @@ Open items
 Every row of the specification is met at every locked corner and at every crossing run. One of
 the project's own rows is not, and it stands in signoff/pending, which CI prints:
 
-- **Voltage across a device on the enable edges**, 2.024 V at tt, 2.115 V at ff_cold, 2.207 V at
-  ff_hot and 2.103 V at ss, −40 °C, 1.98 V against 1.98 V. On EN rising the PMOS tail's gate
-  falls from VDD before the tail conducts, and its gate overlap pulls SP, which floats near VSS
-  at CM 0.1 V while the macro is disabled, up to 240 mV under VSS. At 1.98 V the enable clamps'
-  own edges add up to 0.13 V elsewhere. No node floats and every node stays within 240 mV of the
-  rails, so the junctions are never forward-biased by more than that. The attempts are in the
-  failure note on EN falling and in Enable.
+- **Voltage across a device on the enable edges**, 2.101 V at ff_cold, 2.103 V at ff_hot and
+  2.105 V at ss, −40 °C, 1.98 V, high res, against 1.98 V. The tail start clamp took the largest
+  cause away: SP no longer goes 240 mV under VSS when EN rises. What is left is at 1.98 V only. As
+  EN rises, VBN dips about 100 mV under VSS while VCP floats 55 mV over VDD, and as EN falls at the
+  1.98 V crossing, SP is lifted 125 mV over VDD. Every node stays within 124 mV of the rails. The
+  attempts are in the failure notes on EN falling and on the EN rising stress.
 
-Margins that are thin or aims that are missed, none of them a row:
+The margins that this release set out to buy before the macro is drawn are met: the delay is at
+most 1.265 ns at the locked corners and 1.288 ns at the crossings, the pulse-width distortion at
+most 57.6 ps and 80.8 ps, the supply current at tt 1.225 mA, and the worst trip point in 300
+samples 38.22 mV at ss_cold and 33.21 mV at ff_hot. Two aims are missed and stand in
+signoff/pending as the project's own items:
 
-- The hysteresis at ff, 125 °C, 1.6 V with high poly resistance is 12.6 mV, against the aim of
-  17 mV that leaves room for mismatch; the bleed over-corrects the poly corner and temperature.
-  No mismatch row is judged there.
-- The least hysteresis of the 30 locked samples at ff_hot is 6.8 mV, against the floor of 5 mV.
-- The delay at ss_hot is 1.423 ns, against the aim of 1.30 ns (Delay breakdown).
-- The pulse-width distortion at ff_hot is 126 ps against 150 ps.
-- The tails and the tracking sources keep less than 50 mV of saturation margin at ss_cold in the
-  dead band between the pairs (Headroom), which stands in signoff/pending as the project's own
-  item headroom.
-- The supply current at tt is 1.217 mA, 0.18 mA under the limit.
+- The tails, the fold sources and the output mirror's XMOB keep less than 50 mV of saturation
+  margin at ss_cold (Headroom).
+- CI took 22.8 minutes of wall time on 8 cores, against the aim of 15 minutes.
 
 The macro has no feedback amplifier and no self-biased block: IREF feeds the bias, the replica
 stacks that set the cascode levels and the switch reference are open loop, and the bleed line is

@@ -483,8 +483,8 @@ blocks on their schematics, and name their run.
      - A failsafe tap of one 15 um finger of XMPC on each fold node takes a third of each side's
        current from the latch: 1.733 ns at ss_hot; a fifth gives 1.568 ns.
      - blocks the delay row once the detector lands
-     - The delay was bought first (Q2, Q5, Q8 below): @@DELAY_SSHOT@@ ns at ss_hot and at most
-       @@DELAY_WORST@@ ns over the locked corners and crossings, against a detector budget of
+     - The delay was bought first (Q2, Q5, Q8 below): 1.265 ns at ss_hot and at most
+       1.288 ns over the locked corners and crossings, against a detector budget of
        40 ps. The detector itself is not built.
      - open until the failsafe detector lands; its delay bench with and without the detector
    * - Q2
@@ -507,20 +507,20 @@ blocks on their schematics, and name their run.
        no error apart from the 20 ps step at ss_cold); the 50 mV points of the hand-over are the
        handover bench at ss_cold; the three configurations sign off side by side; tails ramps
        instead of sweeping and pwd steps at 30 ps (CI time and the benches' steps). CI took
-       @@CI_WALL@@ of wall time, against the aim of 15 minutes.
+       22.8 minutes of wall time, against the aim of 15 minutes (pending).
      - the CI run in the README; the handover row; `make prbs-grid`, recorded
    * - Q5
      - The delay at fs, 125 C, 1.98 V, low res (1.4446 ns) and at ss, 125 C, 1.98 V, high res
        (1.4439 ns) exceeded every locked corner, and no row watched them.
      - margin, unwatched
-     - Delay rows at both crossings in signoff/crossings.toml: @@DELAY_FSHOT@@ ns and
-       @@DELAY_SSHOTH@@ ns.
+     - Delay rows at both crossings in signoff/crossings.toml: 1.288 ns and
+       1.254 ns.
      - delay at fs_hot and ss_hot_1v98_high
    * - Q6
      - One sample of 300 at ff_hot kept 4.14 mV of hysteresis.
      - margin of an own row
      - Larger bleeds in two fingers (failure note on the offset tail); 300 samples at ff_hot on
-       the final cells keep at least @@HMIN_FFHOT@@ mV, @@UNDER5_FFHOT@@ of them under 5 mV.
+       the final cells keep at least 7.98 mV, none under 5 mV.
      - hysteresis_floor; `make mismatch`, recorded
    * - Q7
      - HOLD ended inside a one at ff_hot and sf at 125 C, 1.98 V, and the late first rise was read
@@ -535,14 +535,14 @@ blocks on their schematics, and name their run.
        116 ps at ss, 125 C, 1.98 V, high res.
      - margin
      - The two paths of the output mirror are balanced by XMOA's four fingers against a PMOS
-       mirror of gain 2.5: pwd at most @@PWD_LOCKED@@ ps at the locked corners and
-       @@PWD_X@@ ps at the two crossings.
+       mirror of gain 2.5: pwd at most 57.6 ps at the locked corners and
+       78.8 ps and 37.5 ps at the two crossings.
      - pwd at every corner and at sf_hot and ss_hot_1v98_high
    * - Q9
      - 300 samples at ss_cold gave a worst trip point of 42.56 mV, offset sigma 6.63 mV.
      - margin of a locked row at 300 samples
      - Fold sources at L = 0.5 um, larger bleeds and wider source resistors (failure note on the
-       offset tail): @@TRIP_SSCOLD@@ mV at ss_cold and @@TRIP_FFHOT@@ mV at ff_hot in 300 samples
+       offset tail): 38.22 mV at ss_cold and 33.21 mV at ff_hot in 300 samples
        of `make mismatch`.
      - trip_point; `make mismatch`, recorded
 

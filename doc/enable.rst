@@ -19,19 +19,19 @@ EN is low, so the pin never floats, but that current comes from the reference an
    * - Enable time (ns)
      - enable_time
      - 200
-     - 103.4
-     - 111.8
-     - 87.4
-     - 111.7
-     - 96.1
+     - 105.2
+     - 124.3
+     - 93.0
+     - 112.9
+     - 95.4
    * - Disabled VDD current (uA)
      - disabled_current
      - 1
-     - 0.041
-     - 0.038
-     - 0.054
-     - 0.037
-     - 0.326
+     - 0.043
+     - 0.039
+     - 0.056
+     - 0.039
+     - 0.318
    * - Bits read high while EN is low
      - disabled_output
      - 0
@@ -47,32 +47,40 @@ EN is low, so the pin never floats, but that current comes from the reference an
      - 0
      - 0
      - 0
-     - 1
+     - 0
    * - EN falling to OUT low (ns)
      - none
      -
-     - 2.03
-     - 3.17
-     - 2.93
-     - 1.51
-     - 1.68
+     - 2.90
+     - 4.56
+     - 4.20
+     - 2.11
+     - 2.34
    * - EN falling to VDD current under 1 uA (ns)
      - none
      -
-     - 87.8
-     - 105.8
-     - 98.0
-     - 71.9
-     - 97.7
+     - 88.8
+     - 106.3
+     - 99.2
+     - 72.8
+     - 992 (see below)
 
 Each figure is the worst of CM 0.1 V, 0.9 V and VDD - 0.1 V, and of the three runs at CM 0.9 V
-with EN moved across a bit (Enable testbench, below). They come from
-`signoff sim signoff/piadif.toml enable --corner C` (or `make enable CORNER=C`) at each corner on
-the final cells, with the drawn and extracted core and the other blocks on their schematics. The
-four rows are the project's own. The 1 uA limit is the architecture's disabled-current budget,
-and 200 ns is the enable time we promise in the datasheet. At ss, -40 C, 1.98 V with high res the
-enable time is 112.6 ns and the disabled current 0.040 uA (`signoff sim signoff/crossings.toml
-enable --corner ss_cold_1v98_high`).
+with EN moved across a bit (Enable testbench, below). They come from the CI run of this release
+(enable bench, `signoff sim signoff/piadif.toml enable --corner C` in sign-off, or `make enable
+CORNER=C`), with the drawn and extracted core and the other blocks on their schematics. The four
+rows are the project's own. The 1 uA limit is the architecture's disabled-current budget, and
+200 ns is the enable time we promise in the datasheet. At ss, -40 C, 1.98 V with high res the
+enable time is 125.1 ns, with no false one (`signoff run signoff/crossings.toml` in the same CI
+run).
+
+OUT now falls 2.1 ns to 4.6 ns after EN, where it took 1.5 ns to 3.2 ns, because the output gate
+closes through the weak PMOS XMRP once HOLDB falls. At ff_hot the VDD current falls under 1 uA
+82 ns after EN, but the flip-flop's clock edge at 1 us kicks it back up to about 1 uA for a
+moment, so the bench, which takes the last crossing of 1 uA, reads 992 ns there. A copy of the
+EN-falling run at ff_hot and CM 0.9 V whose clock edge came 1 ns sooner read a peak of 0.97 uA
+near 1 us, 0.52 uA at most from 200 ns to 990 ns and 82 ns to settle (not kept). The average from
+0.9 us to 1 us, which the row holds, includes that edge.
 
 With the hold alone, one zero was read as a one at ff_hot with EN three quarters of a bit late:
 HOLD ended inside a one, and OUT's late first rise was sampled in the zero after it (case Q7 of the

@@ -587,6 +587,55 @@ of 5.1 mV between the pairs, while its sigma over the samples fell from 5.3 mV t
 samples give a worst trip point of 28.1 mV (sample 30) and a least hysteresis of 13.4 mV
 (`signoff sim signoff/piadif.toml trip --corner ss_hot --samples 30`, drawn core, after).
 
+Records of this release
+-----------------------
+
+`make mismatch` ran on the final cells: 300 fixed-seed samples of the trip bench at ss_cold and
+at ff_hot and 90 at ff_cold (`signoff sim signoff/piadif.toml trip --corner C --samples N`,
+drawn and extracted core, no trim). The output gate's release bleed was then 16 um long instead
+of 6 um and two wire loads inside the release gate were not yet there. The trip bench holds EN
+high, where that gate is static, so we did not run them again. The figures are in mV, over every
+trip common mode of every sample for the offset and hysteresis
+(scripts/plot_trip.py, which draws the datasheet's trip curve from the same runs).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Samples
+     - Offset sigma
+     - Hysteresis mean, sigma
+     - Least hysteresis
+     - Under 5 mV
+     - Worst trip point
+   * - ss_cold
+     - 300
+     - 5.44
+     - 31.76, 7.03
+     - 12.40
+     - 0
+     - 38.22 (sample 158)
+   * - ff_hot
+     - 300
+     - 5.20
+     - 25.76, 6.04
+     - 7.98
+     - 0
+     - 33.21 (sample 273)
+   * - ff_cold
+     - 90
+     - 4.95
+     - 24.97, 5.71
+     - 10.48
+     - 0
+     - 31.07 (sample 69)
+
+The aim of at most 40 mV in 300 samples at ss_cold and ff_hot is met, where the second release
+gave 42.56 mV and 36.9 mV, and the estimate from 60 samples above (39.8 mV and 33.5 mV) was close.
+The offset sigma is highest at the top common mode at ff_cold (6.36 mV at CM 1.88 V), where the
+NMOS pair alone works, and at CM 0.9 V to 1.5 V at ss_cold (5.8 mV). The least hysteresis of a part
+is at the top common mode at ff_hot, as before, and no part of the 690 keeps less than 5 mV.
+
 Noise
 -----
 

@@ -66,7 +66,9 @@ def load(run):
     for cm in modes:
         if len(hyst.get(cm, [])) < 2:
             raise RunError(f"{run}: fewer than two samples have a trip point at CM {cm} V")
-    return Corner(run, name, origins.pop(), cells, sorted(folders), modes, hyst, offset, least, worst, missing)
+    # The bench's list need not be in order (VDD - 0.3 V follows 1.4 V at 1.6 V), and the curves need it
+    return Corner(run, name, origins.pop(), cells, sorted(folders), sorted(modes), hyst, offset, least, worst,
+                  missing)
 
 
 def same_circuit(corners):

@@ -100,6 +100,14 @@ def test_trip_statistics_over_samples(tmp_path):
     assert "samples with a trip point missing: [3]" in plot_trip.table([corner])
 
 
+def test_trip_modes_come_out_in_order(tmp_path):
+    run = make_run(tmp_path, "trip", [("tt", "trip_unordered.log"), ("tt_sample_1", "trip_unordered.log"),
+                                      ("tt_sample_2", "trip_unordered.log")])
+    corner = plot_trip.load(run)
+    assert corner.modes == [0.1, 0.9, 1.7]
+    assert corner.hyst[0.9] == [24.0, 24.0] and corner.hyst[1.7] == [22.5, 22.5]
+
+
 def test_trip_refuses_runs_of_other_cells(tmp_path):
     samples = [("tt_sample_1", "trip_run.log"), ("tt_sample_2", "trip_run.log")]
     first = plot_trip.load(make_run(tmp_path / "a", "trip", samples))
