@@ -8,6 +8,14 @@ each [[fault]] at every corner once the other checks have ended. The wall time t
 shorter than the longest single run, nor than the CPU total spread over the cores. The aim is
 15 minutes of wall time for ``.ci/run`` on 8 cores in a clean clone.
 
+The whole ``.ci/run`` of this release, run as ``bash .ci/run`` with ``CI=true`` and an empty HOME
+in a fresh clone, with no other simulation on the machine, took 1369 s (22.8 minutes) of wall time
+and 9438 s of user and 84 s of system time (158.7 CPU-minutes), measured with ``/usr/bin/time``
+around it. That misses the aim of 15 minutes, and the estimate below (154 CPU-minutes) came close
+to the CPU time. The three sign-offs ran side by side, so the 8 cores were busy for most of the
+run, and the wall time is about the CPU time over the cores plus ``make test`` and the tail of the
+longest configuration, piadif.
+
 Every figure below comes from ``/usr/bin/time signoff sim CONFIG BENCH --corner C`` with the core
 drawn and extracted and the other blocks as schematics. The CPU time is the user time, which
 includes about 2 s of signoff's own work a run. The machine is shared, and the load average stood
@@ -353,8 +361,10 @@ Recorded runs outside CI
 included) at the five locked corners, with its results in ``build/prbs_grid/spec``. No row holds
 it, and it is run on the final cells of each release.
 
-At tt (``signoff sim signoff/piadif.toml prbs_grid --corner tt``) the 33 common modes from 0.1 V
-to 1.7 V gave no errors, a delay of 1.350 ns to 1.462 ns and a supply current of 0.871 mA to
-1.218 mA, in 1551 s of CPU time and 27 minutes of wall time. A corner at 1.98 V has 37 common
-modes, which at the 54 s a common mode that prbs took at ff_cold comes to about 35 CPU-minutes,
-and the bench's time-out is 90 minutes.
+On this release's cells (the output gate's release bleed was then 16 um long, which no bench with
+EN high can see) every one of the 165 common modes gave no error: 33 at tt, 29 at ss_cold and at
+ss_hot, and 37 at ff_cold and at ff_hot. The delay at +-100 mV ran from 1.240 ns to 1.355 ns at tt,
+1.277 ns to 1.329 ns at ss_cold, 1.452 ns to 1.574 ns at ss_hot, 1.108 ns to 1.200 ns at ff_cold
+and 1.285 ns to 1.520 ns at ff_hot, and the supply current at tt from 0.878 mA to 1.225 mA. The five
+corners ran side by side (``make prbs-grid JOBS=5``) next to the mismatch records and other runs,
+and took 37 minutes (ss_hot) to 49 minutes (ff_cold) of wall time on the crowded machine.
