@@ -775,7 +775,7 @@ in Icarus (model/piadif_edges_tb.sv) with the same ramp at ±100 mV, an amplitud
 never used, and prints the largest difference from the transistors at the three common modes and
 both edges as delay_error_pct. The row model_delay holds it to 15 % at tt.
 
-At tt, in the CI run, the model is within 1.31 % of the transistors (extracted core):
+At tt, in the CI run, the model is within 1.14 % of the transistors (extracted core):
 
 .. list-table::
    :header-rows: 1
@@ -786,33 +786,33 @@ At tt, in the CI run, the model is within 1.31 % of the transistors (extracted c
      - Model (ns)
    * - 0.1 V
      - rising
-     - 1.5185
-     - 1.5163
+     - 1.3637
+     - 1.3723
    * - 0.1 V
      - falling
-     - 1.4673
-     - 1.4690
+     - 1.3414
+     - 1.3516
    * - 0.9 V
      - rising
-     - 1.4933
-     - 1.4980
+     - 1.3355
+     - 1.3500
    * - 0.9 V
      - falling
-     - 1.4429
-     - 1.4504
+     - 1.3157
+     - 1.3308
    * - 1.7 V
      - rising
-     - 1.4434
-     - 1.4245
+     - 1.2792
+     - 1.2723
    * - 1.7 V
      - falling
-     - 1.3915
-     - 1.3807
+     - 1.2615
+     - 1.2597
 
 The row holds at tt only. The same bench at the other corners on the final cells
-(`make model-parameters`) gave 1.02 % at ss_cold, 2.20 % at ss_hot, 1.21 % at ff_cold and 1.49 %
-at ff_hot. Note that the delay at ±100 mV is about 1.45 ns, against about 1.28 ns at the ±200 mV of
-the delay row, and about 2 ns at ±50 mV: a small input is slow, and the model carries that.
+(`make model-parameters`) gave 1.75 % at ss_cold, 1.40 % at ss_hot, 1.79 % at ff_cold and 1.05 %
+at ff_hot. Note that the delay at ±100 mV is about 1.3 ns, against about 1.14 ns at the ±200 mV of
+the delay row: a small input is slow, and the model carries that.
 
 Parameters
 ~~~~~~~~~~
