@@ -36,24 +36,29 @@ on the schematic of the final cells (`make headroom`):
      - Smallest margins (mV), device (common mode)
      - Under 50 mV
    * - tt
-     - XMPTR 54.1 (1.5 V), XMPT 62.2 (1.7 V), XMNFD 66.8
+     - XMPTR 53.9 (1.5 V), XMPF 57.6 (1.1 V)
      - none
    * - ss_cold
-     - XMNT -26.9 (0.5 V), XMPT 20.8 (1.5 V), XMPTR 45.1 (0.9 V)
-     - XMNT, XMPT, XMPTR
+     - XMNT -26.9 (0.5 V), XMOB -17.1 (0.1 V), XMPT 20.8 (1.5 V), XMPF 42.7 (0.1 V), XMPTR 45.2 (0.9 V)
+     - XMNT, XMOB, XMPT, XMPF, XMPTR
    * - ss_hot
-     - XMPT 52.2 (1.5 V), XMNS 73.7 (1.5 V), XMNFD 73.8
+     - XMPT 52.1 (1.5 V), XMNS 73.7 (1.5 V), XMNFD 73.9 (1.3 V)
      - none
    * - ff_cold
-     - XMPTR 51.5 (1.5 V), XMNFD 68.8, XMPF 75.1 (0.1 V)
+     - XMPTR 51.9 (1.5 V), XMPF 57.2 (0.1 V)
      - none
    * - ff_hot
-     - XMP1/XMP2 63.0 (0.1 V), XMNFD 64.4, XMN1 78.5 (1.88 V)
+     - XMP1/XMP2 62.1 (0.1 V), XMNFD 65.1 (1.7 V), XMN1 75.9 (1.88 V)
      - none
 
-The misses are all at ss, -40 C and 1.6 V. The tracking sources keep 45.1 mV at CM 0.9 V, where
+The misses are all at ss, -40 C and 1.6 V. The tracking sources keep 45.2 mV at CM 0.9 V, where
 they carry the whole NMOS tail and 4% more, the trim that makes up for the PMOS tail's loss at the
-top common mode. The other two are the tails. The NMOS tail is in triode from CM 0.5 V, where the
+top common mode. The fold sources keep 42.7 mV at CM 0.1 V since they went from L = 0.35 um to
+0.5 um to cut the offset (59.8 mV before; failure note on the offset tail). XMOB, the output
+mirror's copy of a latch-diode finger, leaves saturation once it has pulled OB down with HA high,
+because the PMOS mirror's diode is only 1.5 um wide for speed (failure note on the output mirror's
+gain). It then works as a switch, and the delay and pulse-width rows hold at ss_cold. The other two
+are the tails. The NMOS tail is in triode from CM 0.5 V, where the
 switch starts to hand it current and the NMOS pair has no room yet, and the PMOS tail keeps only
 20.8 mV at CM 1.5 V, where the switch reference leaves it about 0.1 V. Both are the dead band
 between the pairs. The tails at L = 1 um and the PMOS pair of twice the width meet the tail sum,
