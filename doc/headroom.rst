@@ -55,9 +55,11 @@ The misses are all at ss, -40 C and 1.6 V. The tracking sources keep 45.2 mV at 
 they carry the whole NMOS tail and 4% more, the trim that makes up for the PMOS tail's loss at the
 top common mode. The fold sources keep 42.7 mV at CM 0.1 V since they went from L = 0.35 um to
 0.5 um to cut the offset (59.8 mV before; failure note on the offset tail). XMOB, the output
-mirror's copy of a latch-diode finger, leaves saturation once it has pulled OB down with HA high,
-because the PMOS mirror's diode is only 1.5 um wide for speed (failure note on the output mirror's
-gain). It then works as a switch, and the delay and pulse-width rows hold at ss_cold. The other two
+mirror's copy of a latch-diode finger, leaves saturation once it has pulled OB down with HA high.
+On the second release, with a PMOS mirror of 4 um and 3 um, every device other than the tails and
+the tracking sources kept at least 51.5 mV, and this release's mirror of 1.5 um and 3.75 um
+(failure note on the output mirror's gain) lets OB fall further. XMOB then works as a switch, and
+the delay and pulse-width rows hold at ss_cold. The other two
 are the tails. The NMOS tail is in triode from CM 0.5 V, where the
 switch starts to hand it current and the NMOS pair has no room yet, and the PMOS tail keeps only
 20.8 mV at CM 1.5 V, where the switch reference leaves it about 0.1 V. Both are the dead band
