@@ -151,26 +151,10 @@ foreach cm $grid
   .include rails.inc
   let vrefpeak = vecmax(v(xdut.xfold.vref))
   echo "rails at $cm V, EN rising: $over mV over VDD at $overnet, $under mV under VSS at $undernet, $stress V across $stresspair, VREF up to $&vrefpeak V"
-  if $over gt $worstover
-    set worstover = $over
-  end
-  if $under gt $worstunder
-    set worstunder = $under
-  end
-  if $stress gt $worststress
-    set worststress = $stress
-  end
+  .include rails_worst.inc
   .include enable.inc
   echo "enable at $cm V: $enable ns, $held bits high while disabled, $spurious zeros read as ones"
-  if $enable gt $worstenable
-    set worstenable = $enable
-  end
-  if $held gt $worstheld
-    set worstheld = $held
-  end
-  if $spurious gt $worstspurious
-    set worstspurious = $spurious
-  end
+  .include enable_worst.inc
   destroy all
 
   * EN falls at 10 ns under a steady one
@@ -186,15 +170,7 @@ foreach cm $grid
   .include rails.inc
   let vrefpeak = vecmax(v(xdut.xfold.vref))
   echo "rails at $cm V, EN falling: $over mV over VDD at $overnet, $under mV under VSS at $undernet, $stress V across $stresspair, VREF up to $&vrefpeak V"
-  if $over gt $worstover
-    set worstover = $over
-  end
-  if $under gt $worstunder
-    set worstunder = $under
-  end
-  if $stress gt $worststress
-    set worststress = $stress
-  end
+  .include rails_worst.inc
 
   let idd = -i(vdd)
   let ioff = -1
@@ -250,26 +226,10 @@ foreach quarter 1 2 3
   let tfinal = tstop
   .include rails.inc
   echo "rails at 0.9 V, EN $quarter/4 bit late: $over mV over VDD at $overnet, $under mV under VSS at $undernet, $stress V across $stresspair"
-  if $over gt $worstover
-    set worstover = $over
-  end
-  if $under gt $worstunder
-    set worstunder = $under
-  end
-  if $stress gt $worststress
-    set worststress = $stress
-  end
+  .include rails_worst.inc
   .include enable.inc
   echo "enable at 0.9 V, EN $quarter/4 bit late: $enable ns, $held bits high while disabled, $spurious zeros read as ones"
-  if $enable gt $worstenable
-    set worstenable = $enable
-  end
-  if $held gt $worstheld
-    set worstheld = $held
-  end
-  if $spurious gt $worstspurious
-    set worstspurious = $spurious
-  end
+  .include enable_worst.inc
   destroy all
 end
 

@@ -168,6 +168,18 @@ def test_ends_fails_when_no_common_mode_ran(ngspice):
 
 # Rails and device stress
 
+def test_enable_bench_keeps_the_worst_of_each_figure(ngspice):
+    # Each figure's larger value comes in the first run for some and in the second for others
+    output = ngspice("worst_known.sp")
+    assert figure(output, "over_mv") == 250
+    assert figure(output, "under_mv") == 110
+    assert figure(output, "stress_v") == 2.1
+    assert figure(output, "enable_ns") == 120
+    assert figure(output, "held_bits") == 3
+    assert figure(output, "spurious_bits") == 2
+
+
+
 def test_rails_finds_the_excursions_and_the_largest_pair(ngspice):
     # A node 250 mV above VDD, one 120 mV below VSS, and 2.17 V between them at 20 ns
     output = ngspice("rails_known.sp")
