@@ -4,9 +4,17 @@ Bias codes
 BIAS1 and BIAS0 switch the code legs of piadif_bias, which set the current of the master PMOS
 line. Two 10 uA units are always on, BIAS0 adds one and BIAS1 adds two, so the line carries 20,
 30, 40 or 50 uA. Every bias line of the macro is a copy of that master, so the tails, the fold
-currents, the standing current in HA and HB and the output mirrors all scale with the code. The
-hysteresis is a current ratio and stays put, while the delay grows and the supply current falls
-as the code goes down.
+currents, the standing current in HA and HB and the output mirrors all scale with the code, and
+the delay grows and the supply current falls as the code goes down.
+
+The latch bleeds are the exception. Their diode XMBL carries the bleed line's current less VBL over
+RBL, a VGS over a poly resistor that does not scale with the code. As the code falls, the bleeds
+take a smaller share of the standing current, and at code 0 the line's 10 uA is less than VGS over
+RBL, so they turn off. The latch then keeps more of its standing current, and the hysteresis grows
+as the code falls. At code 0 it rises above the specification's 40 mV at tt (trip ramps at the pins
+on the extracted core, at five common modes, from a deck run by hand and not kept). Every row of
+the specification is judged at code 2, and the 10 mV to 40 mV window of the hysteresis holds at
+code 2 only.
 
 .. list-table::
    :header-rows: 1
@@ -54,8 +62,13 @@ with the drawn and extracted core and the other blocks on their schematics, whic
 signoff/piadif.toml gives. The bench took 200 s to 260 s of CPU time a corner, with a second
 simulation running beside it.
 
-Results
--------
+Results on the first release
+----------------------------
+
+These tables and the next section were measured on the first release's cells, whose latch, fold
+sources and output mirror have since changed, and are kept to show each edge. The datasheet's Bias
+codes table gives the final cells, on which codes 1, 2 and 3 hold 400 Mb/s at tt and at ss_cold
+and code 0 at neither.
 
 Delays are in ns, rise and fall, and the supply current is in mA.
 
@@ -182,11 +195,12 @@ ss_hot (1.6 V, 125 C)
      - 0.975
      - 1.350
 
-Which codes hold 400 Mb/s
--------------------------
+Which codes held 400 Mb/s on the first release
+-----------------------------------------------
 
 We count a code as holding 400 Mb/s when its worst delay at +-100 mV stays under 2.0 ns, which is
-the 2.5 ns bit less 0.5 ns for the delay spread and the flip-flop's setup. By that rule:
+the 2.5 ns bit less 0.5 ns for the delay spread and the flip-flop's setup. By that rule, on the
+first release's cells:
 
 .. list-table::
    :header-rows: 1
@@ -212,8 +226,8 @@ the 2.5 ns bit less 0.5 ns for the delay spread and the flip-flop's setup. By th
      - yes (1.51 ns)
      - yes (1.75 ns)
 
-Codes 2 and 3 hold 400 Mb/s at all three corners. Code 1 holds it at tt only, and code 0 at none
-of them. The PRBS-7 runs in the same bench gave no bit errors for any code at either common-mode
+Codes 2 and 3 held 400 Mb/s at all three corners, code 1 at tt only, and code 0 at none of
+them. The PRBS-7 runs in the same bench gave no bit errors for any code at either common-mode
 end at all three corners, code 0 at ss_cold and ss_hot included. Note that this count samples
 each bit after the delay measured in the same run, so it shows that the receiver still resolves
 every bit at half the bias current, not that a sampler at a fixed phase would catch it. A design

@@ -97,8 +97,9 @@ above VSS at tt, 0.91 V at ss_cold and 0.87 V at ff_hot (an operating point of t
 those corners; the deck was not kept), so the reference must be a current source into the pin that keeps
 its output within about 0.7 V of VDD at 1.6 V, for example a PMOS mirror from a band-gap current.
 Every bias current in the macro scales with IREF except one part of the latch bleed, a VGS over
-a poly resistor (see Matching and hysteresis), so the hysteresis does not scale with IREF. The macro draws IREF even when EN is low, so a
-chip that needs the full power-down must switch the reference off too.
+a poly resistor, so the hysteresis moves with IREF as it does with the bias code (below). The
+macro draws IREF even when EN is low, so a chip that needs the full power-down must switch the
+reference off too.
 
 **CT.** The termination is two 50 Ω poly halves from INP and INN to CT. The pin can be left open.
 A capacitor from CT to VSS off the macro shunts common-mode noise. CT must not be tied to a
@@ -112,10 +113,13 @@ see Enable and disable below for the times.
 
 **Bias code.** BIAS1 and BIAS0 set the bias current to 0.50, 0.75, 1.00 or 1.25 of nominal for
 codes 0 to 3. Code 2 is the default, and every figure of this datasheet is at code 2 unless a table
-says otherwise. The latch bleed's VGS over its poly resistor does not scale with the code, so at
-code 0 the bleed line's 10 uA is less than that part and the bleeds turn off. The hysteresis at
-codes other than 2 was not measured on the final cells. The bias-code table below gives the delay and supply current of each code and the
-corners at which each holds 400 Mb/s.
+says otherwise. The latch bleed's VGS over its poly resistor does not scale with the code, so the
+bleeds take less of the latch's current as the code falls, and at code 0 the bleed line's 10 µA
+is less than that part and the bleeds turn off. The hysteresis therefore grows as the code falls,
+and at code 0 it rises above 40 mV at tt (trip ramps at the pins on the extracted core, at five
+common modes, from a deck run by hand and not kept). The specification's window of 10 mV to 40 mV
+holds at code 2 only. The bias-code table below gives the delay and supply current of each code
+and the corners at which each holds 400 Mb/s.
 
 Results
 -------
@@ -355,13 +359,23 @@ samples at each corner. Delays are at ±200 mV, the other rows at ±100 mV.
 
 The bit-error rows count at each bit centre after the measured delay. The worst trip point and the
 least hysteresis of a sample are over the 30 locked mismatch samples at each corner, and every
-other row is without mismatch. The model row compares the model in Icarus with the extracted
-transistors at tt. The planted faults were all caught in the same run: the tracking fold sources
-mirrored 1:1 take hysteresis_min to 0 mV, the output mirror's missing standing current takes the
-pulse-width distortion to 176.9 ps at ss_hot, and one PMOS finger on the wrong drain fails LVS. The
-run took 22.8 minutes of wall time and 158.7 CPU-minutes on 8 cores with no other simulation
-beside it, and ended with SIGNOFF PASS for piadif_core and SIGNOFF OPEN for piadif and the
-crossings, whose open item is the own row device_stress (Open items).
+other row is without mismatch.
+
+That includes the pulse-width distortion, which is the figure of a receiver with no offset. A
+part's input offset moves both trip points to one side, so one edge of a ±100 mV input sees more
+overdrive than the other. The delay falls steeply as the overdrive grows, so the two edges part,
+and on mismatched parts the distortion can exceed 150 ps (a 1010 deck at ±100 mV and 400 Mb/s on
+30 fixed-seed mismatch samples of the extracted core at tt, run by hand and not kept). A chip that
+places its sampling point, or takes the duty cycle of a clock lane from the macro, must allow for
+it.
+
+The model row compares the model in Icarus with the extracted transistors at tt. The planted
+faults were all caught in the same run: the tracking fold sources mirrored 1:1 take
+hysteresis_min to 0 mV, the output mirror's missing standing current takes the pulse-width
+distortion to 176.9 ps at ss_hot, and one PMOS finger on the wrong drain fails LVS. The run took 22.8 minutes of wall time
+and 158.7 CPU-minutes on 8 cores with no other simulation beside it, and ended with SIGNOFF PASS
+for piadif_core and SIGNOFF OPEN for piadif and the crossings, whose open item is the own row
+device_stress (Open items).
 
 PRBS-7 on the whole 50 mV common-mode grid, 29 to 37 common modes a corner, gave no error at any
 of the five corners (`make prbs-grid`, extracted core, final cells but for the output gate's

@@ -595,3 +595,23 @@ OUT is right at a one and at a zero; with EN low the disabled current is 0.277 u
 pulses of 2 ns and 20 ns under PRBS-7 at ff_hot read no false one; the keeper of the start clamp
 carries about an eighth of the tail copy's current at every code, which no mismatch of its small
 devices can upset.
+
+Corrections to the documents
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 26 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Bias codes claimed a steady hysteresis over the codes, yet code 0 exceeds 40 mV at tt.
+       The datasheet omitted the termination range and mismatch's effect on pulse-width
+       distortion.
+     - wrong claim
+     - Corrected in the datasheet and Bias codes.
+     -
