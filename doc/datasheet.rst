@@ -44,7 +44,7 @@ Pins
      - Description
    * - INP, INN
      - input
-     - LVDS lane, terminated on die by 100 Ω between the pins
+     - LVDS lane, terminated on die between the pins (see CT for the resistance)
    * - CT
      - analog
      - termination centre tap; leave it open, or decouple it to VSS off the macro
@@ -101,9 +101,39 @@ a poly resistor, so the hysteresis moves with IREF as it does with the bias code
 macro draws IREF even when EN is low, so a chip that needs the full power-down must switch the
 reference off too.
 
-**CT.** The termination is two 50 Ω poly halves from INP and INN to CT. The pin can be left open.
-A capacitor from CT to VSS off the macro shunts common-mode noise. CT must not be tied to a
-supply, because that forces the input's common mode.
+**CT.** The termination is two 50 Ω halves of untrimmed generic poly from INP and INN to CT. The
+pin can be left open. A capacitor from CT to VSS off the macro shunts common-mode noise. CT must
+not be tied to a supply, because that forces the input's common mode.
+
+The termination follows the poly's sheet resistance and temperature, so its value between INP and
+INN moves over the corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - Termination (Ω)
+     - 100.05
+     - 109.1
+     - 126.6
+     - 82.4
+     - 95.6
+
+The tt figure is the rterm that the function bench prints in the CI run, from the operating point
+of the receiver at CM 0.9 V. That bench runs at tt alone, so the other four are calculated from
+the kit's model of sky130_fd_pr__res_generic_po with each corner's sheet resistance, poly width
+bias and temperature, which gives the same 100.05 Ω at tt. The kit's model has no voltage
+coefficient for this resistor, so the figures hold at any common mode.
+
+Every row of this datasheet takes its amplitude at the pins, so none depends on the termination,
+but the driver's amplitude does. A current-mode driver that gives ±100 mV into 100 Ω gives only
+±82 mV at ff_cold, under the ±100 mV that every row assumes, so the driver must be sized for
+±100 mV into 82 Ω. A 100 Ω line sees up to 12 % of an incident edge reflected (at ss_hot).
 
 **EN.** EN is a 1.8 V CMOS input. With EN low every bias line is clamped off, OUT is held low, and
 the macro draws under a microamp from VDD (IREF apart). After EN rises, OUT stays low until the

@@ -152,6 +152,9 @@ the longest. The aim of 15 minutes is missed, and it stands in the pending list.
 in CI time and the benches' steps, the trip bench's 172 runs (30 locked samples at five corners,
 the fault, the core and the crossings) take about 40% of the CPU time, and prbs, enable and pwd
 most of the rest. No cut tried on the trip bench kept its figures to its 0.1 mV resolution.
+A later run of the same cells, after changes to the documents alone, took 10.7 minutes of wall
+time and 72.5 CPU-minutes on a faster host. The CPU time fell by the same factor as the wall
+time, so the benches are no shorter, and the aim stays pending.
 
 ## Documents
 
