@@ -402,10 +402,10 @@ it.
 The model row compares the model in Icarus with the extracted transistors at tt. The planted
 faults were all caught in the same run: the tracking fold sources mirrored 1:1 take
 hysteresis_min to 0 mV, the output mirror's missing standing current takes the pulse-width
-distortion to 176.9 ps at ss_hot, and one PMOS finger on the wrong drain fails LVS. The run took 22.8 minutes of wall time
-and 158.7 CPU-minutes on 8 cores with no other simulation beside it, and ended with SIGNOFF PASS
-for piadif_core and SIGNOFF OPEN for piadif and the crossings, whose open item is the own row
-device_stress (Open items).
+distortion to 176.9 ps at ss_hot, and one PMOS finger on the wrong drain fails LVS. The run took
+22.8 minutes of wall time and 158.7 CPU-minutes on 8 cores with no other simulation beside it,
+and ended with SIGNOFF PASS for piadif_core and SIGNOFF OPEN for piadif and the crossings, whose
+open item is the own row device_stress (Open items).
 
 PRBS-7 on the whole 50 mV common-mode grid, 29 to 37 common modes a corner, gave no error at any
 of the five corners (`make prbs-grid`, extracted core, final cells but for the output gate's
